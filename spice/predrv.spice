@@ -1,0 +1,6 @@
+* ----------------------------------------------------------------------------
+* predrv.spice  tapered inverter chain
+* ----------------------------------------------------------------------------
+
+.subckt predrv in out vdd vss
+.ends predrv
