@@ -1,0 +1,102 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  plan review findings and their coverage
+.. ---------------------------------------------------------------------------
+
+=========================
+skyvane design review
+=========================
+
+1 Findings before design
+========================
+
+The plan (revision 1) was reviewed before any circuit existed by reviewers who had
+only the requirements and the plan. Each finding below was shown with a worked
+failing case. Revision 2 of the plan carries every fix, and the last column names
+the bench or row of this project that covers the case. Rows are those of
+``signoff/skyvane.toml`` and its locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With Q = 8, k = 0.75 and only the secondary tuned, a resistive primary
+       limits the combiner to about 0.52, so ss_hot gives +5.2 to +5.5 dBm on
+       the schematic against +5 dBm after extraction.
+     - serious
+     - A fixed cap_cmim series capacitor in each primary leg, the bank retuning
+       the secondary. Design load about 140 ohm within 15 degrees of resistive.
+     - rows pout_bt and pout_dect; load_a_deg, load_b_deg and combiner_pct
+       printed by peak_bt and peak_dect
+   * - DR2
+     - Two 70 um switches to vmid make a 37 ohm zero-state path against 16 ohm
+       through up and down, giving -22.5 dBc third harmonic at ss_hot and a
+       0.56 dB gain error at -14 dB of outphasing.
+     - serious
+     - One zero switch across the drains, its path within 20% of up plus down,
+       with small keepers to vmid.
+     - rows hd3_bt, hd3_dect, function and model_agree
+   * - DR3
+     - Break-before-make decoded ahead of chains of 2, 3 and 4 stages skews by
+       -13 to +17 ps against a 3 to 10 ps dead time, so the drains overlap
+       (about 23 mA into vmid) or the zero state is 15 degrees off.
+     - serious
+     - Five chains of equal stage count and taper. The interlock sits in the
+       last inverters, which turn a switch on only after the outgoing gate is
+       sensed off.
+     - rows hd3_bt and hd3_dect; dead_min_ps, dead_max_ps, zero_a_deg and
+       zero_b_deg printed by the peak benches; the interlock fault (not built
+       yet, listed in signoff/pending)
+   * - DR4
+     - Gate charge at 2.1 fF/um, taper overhead and a pump drawing twice its
+       output give 35 to 38 mA against the 35 mA limit.
+     - serious
+     - Budget from gate charge, taper 4, switches about 25% smaller and the
+       single zero switch of DR2 (28.9 mA planned).
+     - row idd_bt
+   * - DR5
+     - In band 0 at ff_cold rfout swings 0.95 V peak. A bank node biased at VDD
+       reaches 2.2 V, and one biased at vss turns its switch on.
+     - serious
+     - Off-state bank nodes biased near VDD/2 through rppd.
+     - rows bank_oxide_bt, bank_ds_bt, bank_oxide_dect and bank_ds_dect
+   * - DR6
+     - A stopped phase with en high holds VDD across a primary, 63 to 82 mA a
+       branch through its DC resistance.
+     - serious
+     - The primary series capacitors block DC. en is still sequenced low when
+       the phases stop.
+     - row halt (bench halt)
+   * - DR7
+     - A clamp that tracks threshold voltage lets vbst reach 1.8 to 1.9 V
+       unloaded at ss_cold and sag under load at ff_cold.
+     - serious
+     - vbst regulated to 1.25 VDD by a clocked comparator of 0.4 vbst against
+       vmid gating a doubler.
+     - rows startup, vbst_idle and vbst_load
+   * - DR8
+     - Clocking vboost from the ph1a buffer loads one phase path, costing 4 to
+       7 ps, 3.5 to 6 degrees of zero state and up to 3 degrees of skew.
+     - moderate
+     - vboost has its own input buffer, and the other three phase pins carry an
+       equal dummy buffer.
+     - rows hd3_bt, hd3_dect, function and skew_sigma
+   * - DR9
+     - The zero-switch RC narrows every zero state by about 3.5 ps, always in
+       the same direction.
+     - moderate
+     - The decoder sets about 57 degrees so the drains show 60.
+     - zero_a_deg and zero_b_deg printed by the peak benches at every corner;
+       rows hd3_bt and hd3_dect
+   * - DR10
+     - Four corners cost about 90 CPU minutes and the faults about 30 more, not
+       70.
+     - moderate
+     - Every bench run under about 6 minutes, skew samples of 6 ns, one job per
+       bench and corner.
+     - CI wall time, recorded in runs/

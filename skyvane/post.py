@@ -1,0 +1,231 @@
+# ----------------------------------------------------------------------------
+# post.py  bench figures from saved waveforms
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+LOAD_OHM      = 50.0
+PERIODS       = 16        # whole periods at the end of a record
+SKEW_PERIODS  = 8
+SENSE_V       = 0.4       # gate drive taken as a switch's threshold for dead time
+HALT_WINDOW_S = 20e-9
+FUNC_ANGLES   = (0, 60, 120, 150)
+
+# ---------------------------------------------------------------- probed nets
+DRAINS = {"a": ("v(xdut.a1)", "v(xdut.a2)"), "b": ("v(xdut.b1)", "v(xdut.b2)")}
+PRIMARIES = {
+    "a": ("v(xdut.xcomb.pa1)", "v(xdut.xcomb.pa2)", "l.xdut.xcomb.lpa#branch"),
+    "b": ("v(xdut.xcomb.pb1)", "v(xdut.xcomb.pb2)", "l.xdut.xcomb.lpb#branch"),
+}
+SUPPLY_CURRENTS = ("i(vdd)", "i(vdd_pa)", "i(vdd_mid)")
+DRAIN_SUPPLIES  = ("i(vdd_pa)", "i(vdd_mid)")
+STAGE = {"a": "xdut.xa.xstage", "b": "xdut.xb.xstage"}
+
+# Stress probes: (drain, gate, source, bulk) of every device named, filled in
+# from the blocks' netlists by nets().
+BANK_DEVICES = []
+VBST_DEVICES = []
+
+
+class PostError(Exception):
+    pass
+
+
+def column(table, name):
+    try:
+        return table[name.lower()]
+    except KeyError:
+        raise PostError(f"the waveform file has no column {name}") from None
+
+
+def gate(table, branch, name):
+    return column(table, f"v({STAGE[branch]}.{name})")
+
+
+# ---------------------------------------------------------------- peak figures
+def dead_times(table, freq, vdd):
+    """Signed dead times in s of every switch handover, both branches (negative is overlap)."""
+    t = column(table, "time")
+    up_on, up_off = ("fall", vdd - SENSE_V), ("rise", vdd - SENSE_V)
+    dn_on, dn_off = ("rise", SENSE_V), ("fall", SENSE_V)
+    found = []
+    for branch in ("a", "b"):
+        g = {name: gate(table, branch, name) for name in ("g_up_a", "g_dn_a", "g_up_b", "g_dn_b", "g_zero")}
+
+        # entering the zero state: each outgoing switch against the zero switch
+        for name, off in (("g_up_a", up_off), ("g_dn_b", dn_off), ("g_dn_a", dn_off), ("g_up_b", up_off)):
+            found.extend(measure.edge_delays(t, g[name], off[1], off[0], g["g_zero"], SENSE_V, "rise", freq, PERIODS))
+
+        # leaving the zero state: counted from each incoming edge back to the zero switch
+        for name, on in (("g_up_a", up_on), ("g_dn_b", dn_on), ("g_dn_a", dn_on), ("g_up_b", up_on)):
+            found.extend(-measure.edge_delays(t, g[name], on[1], on[0], g["g_zero"], SENSE_V, "fall", freq, PERIODS))
+
+        # between the up and down switch of one drain, never adjacent in the sequence
+    return np.asarray(found)
+
+
+def stress(table, devices):
+    oxide, drain_source = [], []
+    for terminals in devices:
+        ox, ds = measure.stress(*(column(table, f"v({net})") for net in terminals))
+        oxide.append(ox)
+        drain_source.append(ds)
+    return measure.worst(oxide, "max"), measure.worst(drain_source, "max")
+
+
+def peak(table, freq, vdd):
+    t = column(table, "time")
+    figures = {}
+
+    out = measure.phasor(t, column(table, "v(rfout)"), freq, PERIODS)
+    pout_w = abs(out) ** 2 / (2 * LOAD_OHM)
+    figures["pout_dbm"] = 10 * math.log10(pout_w / 1e-3)
+
+    primary_w = 0.0
+    for branch, (plus, minus, current) in PRIMARIES.items():
+        v = column(table, plus) - column(table, minus)
+        i = column(table, current)
+        power = measure.fundamental_power(t, v, i, freq, PERIODS)
+        if power <= 0:
+            raise PostError(f"branch {branch} takes no power from its primary ({power:.3g} W)")
+        impedance = measure.phasor(t, v, freq, PERIODS) / measure.phasor(t, i, freq, PERIODS)
+        figures[f"load_{branch}_ohm"] = abs(impedance)
+        figures[f"load_{branch}_deg"] = math.degrees(np.angle(impedance))
+        primary_w += power
+    drain_w = -vdd * sum(measure.mean(t, column(table, name), freq, PERIODS) for name in DRAIN_SUPPLIES)
+    figures["eff_pct"] = 100 * primary_w / drain_w
+    figures["combiner_pct"] = 100 * pout_w / primary_w
+
+    harmonics = []
+    for branch, (plus, minus) in DRAINS.items():
+        vdiff = column(table, plus) - column(table, minus)
+        harmonics.append(measure.harmonic_dbc(t, vdiff, freq, PERIODS, 3))
+        figures[f"zero_{branch}_deg"] = measure.zero_state_deg(t, vdiff, freq, PERIODS, vdd / 2)
+    figures["hd3_dbc"] = measure.worst(harmonics, "max")
+
+    figures["idd_ma"] = -1e3 * sum(measure.mean(t, column(table, name), freq, PERIODS) for name in SUPPLY_CURRENTS)
+
+    dead = dead_times(table, freq, vdd)
+    figures["dead_min_ps"] = measure.worst(dead, "min") * 1e12
+    figures["dead_max_ps"] = measure.worst(dead, "max") * 1e12
+
+    _, vbst = measure.window(t, column(table, "v(xdut.vbst)"), freq, PERIODS)
+    figures["vbst_err_mv"] = 1e3 * float(np.max(np.abs(vbst - 1.25 * vdd)))
+
+    figures["bank_ox_v"], figures["bank_ds_v"] = stress(table, BANK_DEVICES)
+    figures["vbst_ox_v"], figures["vbst_ds_v"] = stress(table, VBST_DEVICES)
+    return figures
+
+
+# ---------------------------------------------------------------- outphasing law
+def law(tables, freq):
+    """Worst error in dB of the output fundamental against cos(theta/2), relative to theta = 0."""
+    if set(tables) != set(FUNC_ANGLES):
+        raise PostError(f"outphasing runs at {sorted(tables)} deg, not {list(FUNC_ANGLES)}")
+    amplitude = {}
+    for theta, table in tables.items():
+        t = column(table, "time")
+        amplitude[theta] = abs(measure.phasor(t, column(table, "v(rfout)"), freq, PERIODS))
+    figures, errors = {}, []
+    for theta in FUNC_ANGLES:
+        gain_db = 20 * math.log10(amplitude[theta] / amplitude[0])
+        figures[f"out_{theta}_db"] = gain_db
+        errors.append(abs(gain_db - 20 * math.log10(math.cos(math.radians(theta) / 2))))
+    figures["law_err_db"] = measure.worst(errors, "max")
+    return figures
+
+
+# ---------------------------------------------------------------- branch skew
+def skew(table, freq):
+    """Phase of branch B's differential drain fundamental less branch A's."""
+    t = column(table, "time")
+    phase = {}
+    for branch, (plus, minus) in DRAINS.items():
+        phase[branch] = measure.phasor(t, column(table, plus) - column(table, minus), freq, SKEW_PERIODS)
+    return {"skew_deg": measure.phase_difference_deg(phase["b"], phase["a"])}
+
+
+# ---------------------------------------------------------------- start-up
+def startup(table, vdd):
+    t = column(table, "time")
+    vmid, vbst = column(table, "v(vmid)"), column(table, "v(vbst)")
+    edges = measure.crossings(t, column(table, "v(mid_en)"), vdd / 2, "rise")
+    if len(edges) != 1:
+        raise PostError(f"mid_en rises {len(edges)} times, not once")
+    start = edges[0]
+    mid_ns = measure.settle_ns(t, vmid, vdd / 2, 0.01, start)
+    bst_ns = measure.settle_ns(t, vbst, 1.25 * vdd, 0.02, start)
+
+    # vbst error from its first entry into the band, overshoot included
+    inside = np.flatnonzero((t >= start) & (np.abs(vbst - 1.25 * vdd) <= 0.02 * 1.25 * vdd))
+    error = np.abs(vbst[inside[0]:] - 1.25 * vdd)
+    return {
+        "settle_ns": max(mid_ns, bst_ns),
+        "vmid_settle_ns": mid_ns,
+        "vbst_settle_ns": bst_ns,
+        "vmid_err_mv": 1e3 * abs(vmid[-1] - vdd / 2),
+        "vbst_err_mv": 1e3 * float(np.max(error)),
+    }
+
+
+# ---------------------------------------------------------------- halted phases
+def halt(table):
+    t = column(table, "time")
+    if t[-1] - t[0] < 2 * HALT_WINDOW_S:
+        raise PostError("the halt record is too short for its settling and averaging windows")
+    current = sum(column(table, name) for name in SUPPLY_CURRENTS)
+    return {"idd_ma": -1e3 * measure.mean(t, current, 1 / HALT_WINDOW_S, 1)}
+
+
+# ---------------------------------------------------------------- command line
+def read(folder, name):
+    table = measure.read_table(Path(folder) / name)
+    return {key.lower(): value for key, value in table.items()}
+
+
+def figures_of(bench, folder, freq, vdd):
+    if bench == "peak":
+        return peak(read(folder, "peak.dat"), freq, vdd)
+    if bench == "func":
+        return law({theta: read(folder, f"func_{theta}.dat") for theta in FUNC_ANGLES}, freq)
+    if bench == "skew":
+        return skew(read(folder, "skew.dat"), freq)
+    if bench == "startup":
+        return startup(read(folder, "startup.dat"), vdd)
+    if bench == "halt":
+        return halt(read(folder, "halt.dat"))
+    raise PostError(f"no bench named {bench}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m skyvane.post")
+    parser.add_argument("bench", choices=("peak", "func", "skew", "startup", "halt"))
+    parser.add_argument("--freq", type=float, default=2.44e9, help="carrier in Hz")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"), help="supply in V (default $SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+    if args.dir is None or args.vdd is None:
+        parser.error("the run folder and the supply are needed: set SIGNOFF_DIR and SIGNOFF_VDD, or --dir and --vdd")
+    try:
+        figures = figures_of(args.bench, args.dir, args.freq, args.vdd)
+    except (measure.MeasureError, PostError) as error:
+        print(f"post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"post {args.bench}: {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
