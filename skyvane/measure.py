@@ -117,9 +117,20 @@ def _whole(value, name, least):
     return whole
 
 
+def _real(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} must be a number, not {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} must be finite, not {value!r}")
+    return number
+
+
 def _span(t, freq, periods):
     periods = _whole(periods, "periods", 1)
-    if not (math.isfinite(freq) and freq > 0):
+    freq = _real(freq, "frequency")
+    if freq <= 0:
         raise MeasureError(f"frequency must be positive, not {freq!r}")
     stop = t[-1]
     start = stop - periods / freq
@@ -206,7 +217,10 @@ def mean(t, x, freq, periods):
 
 
 def phase_difference_deg(a, b):
-    a, b = complex(a), complex(b)
+    try:
+        a, b = complex(a), complex(b)
+    except (TypeError, ValueError):
+        raise MeasureError(f"phasors {a!r} and {b!r} are not complex numbers") from None
     for value in (a, b):
         if not (math.isfinite(value.real) and math.isfinite(value.imag)) or value == 0:
             raise MeasureError(f"phasor {value} has no phase")
@@ -217,6 +231,7 @@ def phase_difference_deg(a, b):
 # ---------------------------------------------------------------- edges
 def crossings(t, v, level, edge):
     t, (v,) = _vectors(t, v)
+    level = _real(level, "level")
     above = v >= level
     if edge == "rise":
         found = numpy.nonzero(~above[:-1] & above[1:])[0]
@@ -233,7 +248,7 @@ def edge_delays(t, a, a_level, a_edge, b, b_level, b_edge, freq, periods):
     t, (a, b) = _vectors(t, a, b)
     start, stop = _span(t, freq, periods)
     a_times = crossings(t, a, a_level, a_edge)
-    a_times = a_times[(a_times >= start) & (a_times <= stop)]
+    a_times = a_times[(a_times >= start) & (a_times < stop)]
     if a_times.size == 0:
         raise MeasureError("no crossing of the first signal in the window")
     b_times = crossings(t, b, b_level, b_edge)
@@ -253,6 +268,7 @@ def edge_delays(t, a, a_level, a_edge, b, b_level, b_edge, freq, periods):
 def zero_state_deg(t, vdiff, freq, periods, level):
     t, (vdiff,) = _vectors(t, vdiff)
     periods = _whole(periods, "periods", 1)
+    level = _real(level, "level")
     if not level > 0:
         raise MeasureError(f"level must be positive, not {level!r}")
     start, stop = _span(t, freq, periods)
@@ -308,8 +324,11 @@ def _vectors_untimed(first, *rest):
 # ---------------------------------------------------------------- settling
 def settle_ns(t, v, target, tolerance, start):
     t, (v,) = _vectors(t, v)
-    if not (math.isfinite(target) and target != 0):
-        raise MeasureError(f"target must be finite and non-zero, not {target!r}")
+    target = _real(target, "target")
+    tolerance = _real(tolerance, "tolerance")
+    start = _real(start, "start")
+    if target == 0:
+        raise MeasureError("target must be non-zero")
     if not tolerance > 0:
         raise MeasureError(f"tolerance must be positive, not {tolerance!r}")
     if not t[0] <= start < t[-1]:
@@ -332,7 +351,10 @@ def settle_ns(t, v, target, tolerance, start):
 
 # ---------------------------------------------------------------- worst case
 def worst(values, sense):
-    array = numpy.asarray(values, dtype=float).ravel()
+    try:
+        array = numpy.asarray(values, dtype=float).ravel()
+    except (TypeError, ValueError):
+        raise MeasureError(f"values {values!r} are not numbers") from None
     if array.size == 0:
         raise MeasureError("no values to take the worst of")
     if numpy.isnan(array).any():

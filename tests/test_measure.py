@@ -90,6 +90,10 @@ def test_window_rejects_bad_records():
     bad[5] = math.nan
     with pytest.raises(MeasureError):
         measure.window(t, bad, FREQ, 1)
+    with pytest.raises(MeasureError):
+        measure.window(t, v, 0.0, 1)
+    with pytest.raises(MeasureError):
+        measure.window(t, v, FREQ, 1.5)
 
 
 # ---------------------------------------------------------------- spectra
