@@ -249,6 +249,10 @@ def edge_delays(t, a, a_level, a_edge, b, b_level, b_edge, freq, periods):
     start, stop = _span(t, freq, periods)
     a_times = crossings(t, a, a_level, a_edge)
     a_times = a_times[(a_times >= start) & (a_times < stop)]
+
+    # A crossing within half a period of the record's end may have its partner
+    # beyond the end, so it would pair with an edge a period away.
+    a_times = a_times[a_times + 0.5 / freq <= t[-1]]
     if a_times.size == 0:
         raise MeasureError("no crossing of the first signal in the window")
     b_times = crossings(t, b, b_level, b_edge)

@@ -117,7 +117,9 @@ def peak(table, freq, vdd):
     figures["dead_min_ps"] = measure.worst(dead, "min") * 1e12
     figures["dead_max_ps"] = measure.worst(dead, "max") * 1e12
 
-    _, vbst = measure.window(t, column(table, "v(xdut.vbst)"), freq, PERIODS)
+    # raw samples, because resampling can step over a short dip
+    recent = t >= t[-1] - PERIODS / freq
+    vbst = column(table, "v(xdut.vbst)")[recent]
     figures["vbst_err_mv"] = 1e3 * float(np.max(np.abs(vbst - 1.25 * vdd)))
 
     figures["bank_ox_v"], figures["bank_ds_v"] = stress(table, BANK_DEVICES)
@@ -187,8 +189,7 @@ def halt(table):
 
 # ---------------------------------------------------------------- command line
 def read(folder, name):
-    table = measure.read_table(Path(folder) / name)
-    return {key.lower(): value for key, value in table.items()}
+    return measure.read_table(Path(folder) / name)
 
 
 def figures_of(bench, folder, freq, vdd):

@@ -191,13 +191,14 @@ def test_edge_delays_sign():
     omega = 2 * math.pi * FREQ
     early = numpy.sin(omega * t + 1.0)
     late = numpy.sin(omega * (t - 50e-12) + 1.0)
+    # the third rise lies within half a period of the end, so it is not paired
     forward = measure.edge_delays(t, early, 0.0, "rise", late, 0.0, "rise", FREQ, 3)
-    numpy.testing.assert_allclose(forward, [50e-12] * 3, atol=1e-14)
+    numpy.testing.assert_allclose(forward, [50e-12] * 2, atol=1e-14)
     backward = measure.edge_delays(t, late, 0.0, "rise", early, 0.0, "rise", FREQ, 3)
-    numpy.testing.assert_allclose(backward, [-50e-12] * 3, atol=1e-14)
+    numpy.testing.assert_allclose(backward, [-50e-12] * 2, atol=1e-14)
     # a falling second signal crosses half a period minus the delay away
     opposite = measure.edge_delays(t, early, 0.0, "rise", late, 0.0, "fall", FREQ, 3)
-    numpy.testing.assert_allclose(opposite, [50e-12 - PERIOD / 2] * 3, atol=1e-14)
+    numpy.testing.assert_allclose(opposite, [50e-12 - PERIOD / 2] * 2, atol=1e-14)
 
 
 def test_edge_delays_without_crossing():
@@ -294,3 +295,14 @@ def test_worst_rejects():
         measure.worst([1.0, math.nan], "min")
     with pytest.raises(MeasureError):
         measure.worst([1.0], "largest")
+
+
+def test_edge_delays_partner_past_the_end():
+    # the last crossing of a sits 2 ps before the end, and its partner 4 ps later is not recorded
+    t = fine_time(8)
+    omega = 2 * math.pi * FREQ
+    shift = PERIOD / 2 - 2e-12
+    early = numpy.sin(omega * (t - shift))
+    late = numpy.sin(omega * (t - shift - 4e-12))
+    delays = measure.edge_delays(t, early, 0.0, "fall", late, 0.0, "fall", FREQ, 4)
+    numpy.testing.assert_allclose(delays, 4e-12, atol=1e-14)

@@ -34,11 +34,14 @@ def edges_wave(t, crossings, low, high, level):
 
 
 def three_level(t, amplitude, zero_deg=60.0):
-    """Differential drain: zero, +, zero, - with zero states of zero_deg, sharp ramps."""
-    phase = (t / PERIOD * 360) % 360
-    plus = (phase >= zero_deg) & (phase < 180)
-    minus = phase >= 180 + zero_deg
-    return amplitude * (plus.astype(float) - minus.astype(float))
+    """Differential drain: zero, +, zero, - with zero states of zero_deg and RAMP-long edges."""
+    points_t, points_v = [], []
+    for k in range(int(round(t[-1] / PERIOD)) + 1):
+        for degrees, before, after in ((zero_deg, 0, 1), (180, 1, 0), (180 + zero_deg, 0, -1), (360, -1, 0)):
+            middle = (k + degrees / 360) * PERIOD
+            points_t += [middle - RAMP / 2, middle + RAMP / 2]
+            points_v += [before * amplitude, after * amplitude]
+    return np.interp(t, points_t, points_v)
 
 
 def gates(t, dead):
