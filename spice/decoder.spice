@@ -1,91 +1,79 @@
 * ----------------------------------------------------------------------------
-* decoder.spice  three-level break-before-make decoder
+* decoder.spice  three-level state decoder
 * ----------------------------------------------------------------------------
 
-.subckt decoder ph1 ph2 en up_a dn_a up_b dn_b zero vdd vss
+.subckt decoder ph1 ph2 en up_a dn_a up_b dn_b vdd vss
 
-xmenn       en_n           en             vss            vss     sg13_lv_nmos w=1u l=0.13u ng=1
-xmenp       en_n           en             vdd            vdd     sg13_lv_pmos w=2u l=0.13u ng=1
+xmenn      en_n       en        vss        vss   sg13_lv_nmos w=1u  l=0.13u ng=1
+xmenp      en_n       en        vdd        vdd   sg13_lv_pmos w=2u  l=0.13u ng=1
 
-* ----------------------------------------------------------- phase splitters
-* The complement is one inverter behind the true output. The pass gate ahead of the
-* complement inverter stands in for the missing inverter delay, and the weak
-* cross-coupled pair pulls the two crossings together.
-xmlate1n    ph1_late       vdd            ph1            vss     sg13_lv_nmos w=3u l=0.13u ng=1            ; sets the complement delay
-xmlate1p    ph1_late       vss            ph1            vdd     sg13_lv_pmos w=6u l=0.13u ng=1
-xminv1n     ph1_inv        ph1            vss            vss     sg13_lv_nmos w=3u l=0.13u ng=1
-xminv1p     ph1_inv        ph1            vdd            vdd     sg13_lv_pmos w=6u l=0.13u ng=1
-xmtrue1n    ph1_true       ph1_inv        vss            vss     sg13_lv_nmos w=6u l=0.13u ng=1            ; fanout 2 into the state detectors
-xmtrue1p    ph1_true       ph1_inv        vdd            vdd     sg13_lv_pmos w=12u l=0.13u ng=2
-xmcomp1n    ph1_comp       ph1_late       vss            vss     sg13_lv_nmos w=4u l=0.13u ng=1            ; matched to the true output at tt
-xmcomp1p    ph1_comp       ph1_late       vdd            vdd     sg13_lv_pmos w=8u l=0.13u ng=2
-xmxt1n      ph1_true       ph1_comp       vss            vss     sg13_lv_nmos w=1u l=0.13u ng=1
-xmxt1p      ph1_true       ph1_comp       vdd            vdd     sg13_lv_pmos w=2u l=0.13u ng=1
-xmxc1n      ph1_comp       ph1_true       vss            vss     sg13_lv_nmos w=1u l=0.13u ng=1
-xmxc1p      ph1_comp       ph1_true       vdd            vdd     sg13_lv_pmos w=2u l=0.13u ng=1
+* ---------------------------------------------------------------- window stretch
+* ph1 sets the end of both windows and ph2 their start, so delaying ph1 by one
+* inverter pair (about 55 ps at tt) widens both commands by that much. The
+* stage spends it on its sensed turn-on, and the commands still never overlap.
+xmd1n      ph1_d1     ph1       vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
+xmd1p      ph1_d1     ph1       vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
+xmd2n      ph1_dly    ph1_d1    vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
+xmd2p      ph1_dly    ph1_d1    vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
 
-xmlate2n    ph2_late       vdd            ph2            vss     sg13_lv_nmos w=3u l=0.13u ng=1
-xmlate2p    ph2_late       vss            ph2            vdd     sg13_lv_pmos w=6u l=0.13u ng=1
-xminv2n     ph2_inv        ph2            vss            vss     sg13_lv_nmos w=3u l=0.13u ng=1
-xminv2p     ph2_inv        ph2            vdd            vdd     sg13_lv_pmos w=6u l=0.13u ng=1
-xmtrue2n    ph2_true       ph2_inv        vss            vss     sg13_lv_nmos w=6u l=0.13u ng=1
-xmtrue2p    ph2_true       ph2_inv        vdd            vdd     sg13_lv_pmos w=12u l=0.13u ng=2
-xmcomp2n    ph2_comp       ph2_late       vss            vss     sg13_lv_nmos w=4u l=0.13u ng=1
-xmcomp2p    ph2_comp       ph2_late       vdd            vdd     sg13_lv_pmos w=8u l=0.13u ng=2
-xmxt2n      ph2_true       ph2_comp       vss            vss     sg13_lv_nmos w=1u l=0.13u ng=1
-xmxt2p      ph2_true       ph2_comp       vdd            vdd     sg13_lv_pmos w=2u l=0.13u ng=1
-xmxc2n      ph2_comp       ph2_true       vss            vss     sg13_lv_nmos w=1u l=0.13u ng=1
-xmxc2p      ph2_comp       ph2_true       vdd            vdd     sg13_lv_pmos w=2u l=0.13u ng=1
+* ---------------------------------------------------------------- phase splitters
+* The pass gate stands in for the missing inverter of the complement path, and
+* the cross-coupled pair pulls the true and complement crossings together.
+xm1in      ph1_inv    ph1_dly   vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
+xm1ip      ph1_inv    ph1_dly   vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
+xm1tn      ph1_t      ph1_inv   vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1   ; drives two detector inputs
+xm1tp      ph1_t      ph1_inv   vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
+xm1gn      ph1_late   vdd       ph1_dly    vss   sg13_lv_nmos w=4u  l=0.13u ng=1   ; about one inverter delay
+xm1gp      ph1_late   vss       ph1_dly    vdd   sg13_lv_pmos w=12u l=0.13u ng=1
+xm1cn      ph1_c      ph1_late  vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
+xm1cp      ph1_c      ph1_late  vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
+xm1xa      ph1_t      ph1_c     vss        vss   sg13_lv_nmos w=4u  l=0.13u ng=1   ; a third of the drivers
+xm1xb      ph1_t      ph1_c     vdd        vdd   sg13_lv_pmos w=12u l=0.13u ng=1
+xm1xc      ph1_c      ph1_t     vss        vss   sg13_lv_nmos w=4u  l=0.13u ng=1
+xm1xd      ph1_c      ph1_t     vdd        vdd   sg13_lv_pmos w=12u l=0.13u ng=1
 
-* ----------------------------------------------------------- state detectors
-* Each detector is low while its state lasts. The zero detectors also take en, and
-* the others carry a static foot of the same size so that all four switch alike.
-xms11pa     state_11_n     ph1_true       vdd            vdd     sg13_lv_pmos w=4u l=0.13u ng=1
-xms11pb     state_11_n     ph2_true       vdd            vdd     sg13_lv_pmos w=4u l=0.13u ng=1
-xms11na     state_11_n     ph1_true       state_11_n_1   vss     sg13_lv_nmos w=6u l=0.13u ng=1
-xms11nb     state_11_n_1   ph2_true       state_11_n_2   vss     sg13_lv_nmos w=6u l=0.13u ng=1
-xms11nf     state_11_n_2   vdd            vss            vss     sg13_lv_nmos w=18u l=0.13u ng=4
-xms00pa     state_00_n     ph1_comp       vdd            vdd     sg13_lv_pmos w=4u l=0.13u ng=1
-xms00pb     state_00_n     ph2_comp       vdd            vdd     sg13_lv_pmos w=4u l=0.13u ng=1
-xms00na     state_00_n     ph1_comp       state_00_n_1   vss     sg13_lv_nmos w=6u l=0.13u ng=1
-xms00nb     state_00_n_1   ph2_comp       state_00_n_2   vss     sg13_lv_nmos w=6u l=0.13u ng=1
-xms00nf     state_00_n_2   vdd            vss            vss     sg13_lv_nmos w=18u l=0.13u ng=4
-xms10pa     state_10_n     ph1_true       vdd            vdd     sg13_lv_pmos w=4u l=0.13u ng=1
-xms10pb     state_10_n     ph2_comp       vdd            vdd     sg13_lv_pmos w=4u l=0.13u ng=1
-xms10na     state_10_n     ph1_true       state_10_n_1   vss     sg13_lv_nmos w=6u l=0.13u ng=1
-xms10nb     state_10_n_1   ph2_comp       state_10_n_2   vss     sg13_lv_nmos w=6u l=0.13u ng=1
-xms10nf     state_10_n_2   en             vss            vss     sg13_lv_nmos w=18u l=0.13u ng=4
-xms10pe     state_10_n     en             vdd            vdd     sg13_lv_pmos w=1u l=0.13u ng=1
-xms01pa     state_01_n     ph1_comp       vdd            vdd     sg13_lv_pmos w=4u l=0.13u ng=1
-xms01pb     state_01_n     ph2_true       vdd            vdd     sg13_lv_pmos w=4u l=0.13u ng=1
-xms01na     state_01_n     ph1_comp       state_01_n_1   vss     sg13_lv_nmos w=6u l=0.13u ng=1
-xms01nb     state_01_n_1   ph2_true       state_01_n_2   vss     sg13_lv_nmos w=6u l=0.13u ng=1
-xms01nf     state_01_n_2   en             vss            vss     sg13_lv_nmos w=18u l=0.13u ng=4
-xms01pe     state_01_n     en             vdd            vdd     sg13_lv_pmos w=1u l=0.13u ng=1
+xm2in      ph2_inv    ph2       vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
+xm2ip      ph2_inv    ph2       vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
+xm2tn      ph2_t      ph2_inv   vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
+xm2tp      ph2_t      ph2_inv   vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
+xm2gn      ph2_late   vdd       ph2        vss   sg13_lv_nmos w=4u  l=0.13u ng=1
+xm2gp      ph2_late   vss       ph2        vdd   sg13_lv_pmos w=12u l=0.13u ng=1
+xm2cn      ph2_c      ph2_late  vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
+xm2cp      ph2_c      ph2_late  vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
+xm2xa      ph2_t      ph2_c     vss        vss   sg13_lv_nmos w=4u  l=0.13u ng=1
+xm2xb      ph2_t      ph2_c     vdd        vdd   sg13_lv_pmos w=12u l=0.13u ng=1
+xm2xc      ph2_c      ph2_t     vss        vss   sg13_lv_nmos w=4u  l=0.13u ng=1
+xm2xd      ph2_c      ph2_t     vdd        vdd   sg13_lv_pmos w=12u l=0.13u ng=1
 
-* ------------------------------------------------------------------- outputs
-* Rise and fall strengths set the output widths: 120 degrees for the four commands, and
-* a zero window that opens early and closes with the next command, so that the stage
-* interlock trims its start.
-xmup_ape    up_a_1         en_n           vdd            vdd     sg13_lv_pmos w=24u l=0.13u ng=5
-xmup_ap     up_a           state_11_n     up_a_1         vdd     sg13_lv_pmos w=7u l=0.13u ng=1
-xmup_an     up_a           state_11_n     vss            vss     sg13_lv_nmos w=6u l=0.13u ng=1
-xmup_ane    up_a           en_n           vss            vss     sg13_lv_nmos w=1u l=0.13u ng=1
-xmup_bpe    up_b_1         en_n           vdd            vdd     sg13_lv_pmos w=24u l=0.13u ng=5
-xmup_bp     up_b           state_00_n     up_b_1         vdd     sg13_lv_pmos w=7u l=0.13u ng=1
-xmup_bn     up_b           state_00_n     vss            vss     sg13_lv_nmos w=6u l=0.13u ng=1
-xmup_bne    up_b           en_n           vss            vss     sg13_lv_nmos w=1u l=0.13u ng=1
-xmdn_bp     dn_b           state_11_n     vdd            vdd     sg13_lv_pmos w=5u l=0.13u ng=1
-xmdn_bpe    dn_b           en             vdd            vdd     sg13_lv_pmos w=2u l=0.13u ng=1
-xmdn_bn     dn_b           state_11_n     dn_b_1         vss     sg13_lv_nmos w=7u l=0.13u ng=1
-xmdn_bne    dn_b_1         en             vss            vss     sg13_lv_nmos w=12u l=0.13u ng=2
-xmdn_ap     dn_a           state_00_n     vdd            vdd     sg13_lv_pmos w=5u l=0.13u ng=1
-xmdn_ape    dn_a           en             vdd            vdd     sg13_lv_pmos w=2u l=0.13u ng=1
-xmdn_an     dn_a           state_00_n     dn_a_1         vss     sg13_lv_nmos w=7u l=0.13u ng=1
-xmdn_ane    dn_a_1         en             vss            vss     sg13_lv_nmos w=12u l=0.13u ng=2
-xmzeropa    zero           state_10_n     vdd            vdd     sg13_lv_pmos w=10u l=0.13u ng=2
-xmzeropb    zero           state_01_n     vdd            vdd     sg13_lv_pmos w=10u l=0.13u ng=2
-xmzerona    zero           state_10_n     zero_1         vss     sg13_lv_nmos w=7u l=0.13u ng=1
-xmzeronb    zero_1         state_01_n     vss            vss     sg13_lv_nmos w=7u l=0.13u ng=1
+* ---------------------------------------------------------------- state detectors
+* Low while both phases are high (plus) or both low (minus).
+xmpna      plus_n     ph1_t     plus_m     vss   sg13_lv_nmos w=12u l=0.13u ng=1   ; stacked, twice the inverter NMOS
+xmpnb      plus_m     ph2_t     vss        vss   sg13_lv_nmos w=12u l=0.13u ng=1
+xmppa      plus_n     ph1_t     vdd        vdd   sg13_lv_pmos w=9u  l=0.13u ng=1
+xmppb      plus_n     ph2_t     vdd        vdd   sg13_lv_pmos w=9u  l=0.13u ng=1
+xmmna      minus_n    ph1_c     minus_m    vss   sg13_lv_nmos w=12u l=0.13u ng=1
+xmmnb      minus_m    ph2_c     vss        vss   sg13_lv_nmos w=12u l=0.13u ng=1
+xmmpa      minus_n    ph1_c     vdd        vdd   sg13_lv_pmos w=9u  l=0.13u ng=1
+xmmpb      minus_n    ph2_c     vdd        vdd   sg13_lv_pmos w=9u  l=0.13u ng=1
+
+* ---------------------------------------------------------------- outputs
+* en low parks both drains low: up commands low, down commands high.
+xmuape     up_a_m     en_n      vdd        vdd   sg13_lv_pmos w=54u l=0.13u ng=5   ; static, wide so it adds little to the rise
+xmuaps     up_a       plus_n    up_a_m     vdd   sg13_lv_pmos w=36u l=0.13u ng=4   ; drives one chain input
+xmuans     up_a       plus_n    vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
+xmuane     up_a       en_n      vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
+xmdbps     dn_b       plus_n    vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
+xmdbpe     dn_b       en        vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
+xmdbns     dn_b       plus_n    dn_b_m     vss   sg13_lv_nmos w=12u l=0.13u ng=1
+xmdbne     dn_b_m     en        vss        vss   sg13_lv_nmos w=18u l=0.13u ng=2   ; static
+
+xmubpe     up_b_m     en_n      vdd        vdd   sg13_lv_pmos w=54u l=0.13u ng=5
+xmubps     up_b       minus_n   up_b_m     vdd   sg13_lv_pmos w=36u l=0.13u ng=4
+xmubns     up_b       minus_n   vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
+xmubne     up_b       en_n      vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
+xmdaps     dn_a       minus_n   vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
+xmdape     dn_a       en        vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
+xmdans     dn_a       minus_n   dn_a_m     vss   sg13_lv_nmos w=12u l=0.13u ng=1
+xmdane     dn_a_m     en        vss        vss   sg13_lv_nmos w=18u l=0.13u ng=2
 
 .ends decoder

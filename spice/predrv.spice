@@ -3,8 +3,8 @@
 * ----------------------------------------------------------------------------
 
 .subckt predrv in out vdd vss
-xm1n        in_inv         in             vss            vss     sg13_lv_nmos w=4u l=0.13u ng=1            ; fanout 2, fast enough for the zero pulse
-xm1p        in_inv         in             vdd            vdd     sg13_lv_pmos w=8u l=0.13u ng=2
-xm2n        out            in_inv         vss            vss     sg13_lv_nmos w=8u l=0.13u ng=2            ; drives one stage input of about 30 um
-xm2p        out            in_inv         vdd            vdd     sg13_lv_pmos w=16u l=0.13u ng=3
+xm1n   mid    in     vss    vss    sg13_lv_nmos w=8u  l=0.13u ng=1            ; decoder output sees about 45 fF
+xm1p   mid    in     vdd    vdd    sg13_lv_pmos w=24u l=0.13u ng=2
+xm2n   out    mid    vss    vss    sg13_lv_nmos w=28u l=0.13u ng=3            ; taper 3.5 into a stage input of about 200 fF
+xm2p   out    mid    vdd    vdd    sg13_lv_pmos w=84u l=0.13u ng=8            ; 3x NMOS so the 150 ps commands keep their width
 .ends predrv

@@ -2,114 +2,111 @@
 * stage.spice  differential three-level Class-D stage
 * ----------------------------------------------------------------------------
 
-.subckt stage up_a dn_a up_b dn_b zero out_a out_b vmid vbst vdd_pa vdd vss
+.subckt stage up_a dn_a up_b dn_b out_a out_b vmid vbst vdd_pa vdd vss
 
-* ------------------------------------------------------------------ switches
-xmup_a      out_a          g_up_a         vdd_pa         vdd_pa  sg13_lv_pmos w=160u l=0.13u ng=16         ; about 13 ohm at tt
-xmdn_a      out_a          g_dn_a         vss            vss     sg13_lv_nmos w=90u l=0.13u ng=10          ; about 7 ohm, so up plus down is 20 ohm
-xmup_b      out_b          g_up_b         vdd_pa         vdd_pa  sg13_lv_pmos w=160u l=0.13u ng=16
-xmdn_b      out_b          g_dn_b         vss            vss     sg13_lv_nmos w=90u l=0.13u ng=10
-xmzero_a    out_a          g_zero         out_b          vss     sg13_lv_nmos w=40u l=0.13u ng=4           ; with the keepers 17 ohm at tt, within 20% of up plus down
-xmzero_b    out_b          g_zero         out_a          vss     sg13_lv_nmos w=40u l=0.13u ng=4           ; mirror half
-xmkeep_a    out_a          g_zero         vmid           vss     sg13_lv_nmos w=10u l=0.13u ng=2           ; holds the common mode only
-xmkeep_b    out_b          g_zero         vmid           vss     sg13_lv_nmos w=10u l=0.13u ng=2
+* ---------------------------------------------------------------- switches
+xmup_a    out_a     g_up_a    vdd_pa    vdd_pa  sg13_lv_pmos w=160u l=0.13u ng=16   ; 13 ohm at tt
+xmdn_a    out_a     g_dn_a    vss       vss     sg13_lv_nmos w=90u  l=0.13u ng=10   ; 7 ohm, up plus down 20 ohm
+xmup_b    out_b     g_up_b    vdd_pa    vdd_pa  sg13_lv_pmos w=160u l=0.13u ng=16
+xmdn_b    out_b     g_dn_b    vss       vss     sg13_lv_nmos w=90u  l=0.13u ng=10
 
-* ------------------------------------------------------------- input buffers
-xmupi_an    up_inv_a       up_a           vss            vss     sg13_lv_nmos w=10u l=0.13u ng=2           ; input load shared by all five pins
-xmupi_ap    up_inv_a       up_a           vdd            vdd     sg13_lv_pmos w=20u l=0.13u ng=4
-xmupb_an    up_buf_a       up_inv_a       vss            vss     sg13_lv_nmos w=25u l=0.13u ng=5
-xmupb_ap    up_buf_a       up_inv_a       vdd            vdd     sg13_lv_pmos w=50u l=0.13u ng=10
-xmdni_an    dn_inv_a       dn_a           vss            vss     sg13_lv_nmos w=10u l=0.13u ng=2
-xmdni_ap    dn_inv_a       dn_a           vdd            vdd     sg13_lv_pmos w=20u l=0.13u ng=4
-xmdnb_an    dn_buf_a       dn_inv_a       vss            vss     sg13_lv_nmos w=6u l=0.13u ng=1
-xmdnb_ap    dn_buf_a       dn_inv_a       vdd            vdd     sg13_lv_pmos w=12u l=0.13u ng=2
-xmupi_bn    up_inv_b       up_b           vss            vss     sg13_lv_nmos w=10u l=0.13u ng=2
-xmupi_bp    up_inv_b       up_b           vdd            vdd     sg13_lv_pmos w=20u l=0.13u ng=4
-xmupb_bn    up_buf_b       up_inv_b       vss            vss     sg13_lv_nmos w=25u l=0.13u ng=5
-xmupb_bp    up_buf_b       up_inv_b       vdd            vdd     sg13_lv_pmos w=50u l=0.13u ng=10
-xmdni_bn    dn_inv_b       dn_b           vss            vss     sg13_lv_nmos w=10u l=0.13u ng=2
-xmdni_bp    dn_inv_b       dn_b           vdd            vdd     sg13_lv_pmos w=20u l=0.13u ng=4
-xmdnb_bn    dn_buf_b       dn_inv_b       vss            vss     sg13_lv_nmos w=6u l=0.13u ng=1
-xmdnb_bp    dn_buf_b       dn_inv_b       vdd            vdd     sg13_lv_pmos w=12u l=0.13u ng=2
-xmzeroin    zero_inv       zero           vss            vss     sg13_lv_nmos w=10u l=0.13u ng=2
-xmzeroip    zero_inv       zero           vdd            vdd     sg13_lv_pmos w=20u l=0.13u ng=4
-xmzerobn    zero_buf       zero_inv       vss            vss     sg13_lv_nmos w=20u l=0.13u ng=4
-xmzerobp    zero_buf       zero_inv       vdd            vdd     sg13_lv_pmos w=40u l=0.13u ng=8
+* ---------------------------------------------------------------- zero path
+* za is off only in the minus state and zb only in the plus state, so the
+* pair conducts in the two zero states while each gate toggles once a cycle.
+xmza      out_a     g_za      zmid      vss     sg13_lv_nmos w=130u l=0.13u ng=13   ; pair 18 ohm tt, 30 ohm ss_cold
+xmzb      zmid      g_zb      out_b     vss     sg13_lv_nmos w=130u l=0.13u ng=13
 
-* --------------------------------------------------------- interlock sensors
-* A pull-up may turn on once its own pull-down and the zero switch are off. The PMOS
-* on g_zero sits next to vdd, so its drain never falls below |Vtp| while g_zero is at
-* vbst.
-xmperm_apz  up_permit_a_mid g_zero         vdd            vdd     sg13_lv_pmos w=30u l=0.13u ng=6          ; fanout 2 into the pull-up enable
-xmperm_apd  up_permit_a    g_dn_a         up_permit_a_mid vdd     sg13_lv_pmos w=30u l=0.13u ng=6
-xmperm_and  up_permit_a    g_dn_a         vss            vss     sg13_lv_nmos w=4u l=0.13u ng=1
-xmperm_anz  up_permit_a    zero_on        vss            vss     sg13_lv_nmos w=4u l=0.13u ng=1
-xmperm_bpz  up_permit_b_mid g_zero         vdd            vdd     sg13_lv_pmos w=30u l=0.13u ng=6
-xmperm_bpd  up_permit_b    g_dn_b         up_permit_b_mid vdd     sg13_lv_pmos w=30u l=0.13u ng=6
-xmperm_bnd  up_permit_b    g_dn_b         vss            vss     sg13_lv_nmos w=4u l=0.13u ng=1
-xmperm_bnz  up_permit_b    zero_on        vss            vss     sg13_lv_nmos w=4u l=0.13u ng=1
+* ---------------------------------------------------------------- keepers
+xmka1     out_a     g_za      kmid_a    vss     sg13_lv_nmos w=6u   l=0.13u ng=2    ; common mode only
+xmka2     kmid_a    g_zb      vmid      vss     sg13_lv_nmos w=6u   l=0.13u ng=2
+xmkb1     out_b     g_zb      kmid_b    vss     sg13_lv_nmos w=6u   l=0.13u ng=2
+xmkb2     kmid_b    g_za      vmid      vss     sg13_lv_nmos w=6u   l=0.13u ng=2
 
-* ----------------------------------------------------------- pull-up drivers
-xmgup_ap    g_up_a         up_buf_a       vdd            vdd     sg13_lv_pmos w=150u l=0.13u ng=30         ; turn-off, fast
-xmgup_an1   g_up_a         up_buf_a       g_up_a_mid     vss     sg13_lv_nmos w=70u l=0.13u ng=14          ; turn-on through the permit
-xmgup_an2   g_up_a_mid     up_permit_a    vss            vss     sg13_lv_nmos w=70u l=0.13u ng=14
-xmgup_bp    g_up_b         up_buf_b       vdd            vdd     sg13_lv_pmos w=150u l=0.13u ng=30
-xmgup_bn1   g_up_b         up_buf_b       g_up_b_mid     vss     sg13_lv_nmos w=70u l=0.13u ng=14
-xmgup_bn2   g_up_b_mid     up_permit_b    vss            vss     sg13_lv_nmos w=70u l=0.13u ng=14
+* ---------------------------------------------------------------- pull-down drivers
+* A pull-down gate rises only through the PMOS on its own zero gate, so it
+* waits until that zero switch is off.
+xmdib_n   dn_b_n    dn_b      vss       vss     sg13_lv_nmos w=16u  l=0.13u ng=2
+xmdib_p   dn_b_n    dn_b      vdd       vdd     sg13_lv_pmos w=40u  l=0.13u ng=4
+xmdsb     g_dn_b_m  g_zb      vdd       vdd     sg13_lv_pmos w=32u  l=0.13u ng=3    ; senses zb off, gate reaches vbst
+xmdcb     g_dn_b    dn_b_n    g_dn_b_m  vdd     sg13_lv_pmos w=32u  l=0.13u ng=3
+xmdlb     g_dn_b    dn_b_n    vss       vss     sg13_lv_nmos w=32u  l=0.13u ng=3    ; fast turn-off, not interlocked
 
-* --------------------------------------------------------- pull-down drivers
-* The command gate waits for the own pull-up gate to rise, and the driver waits for
-* g_zero to fall below vdd - |Vtp|.
-xmcmd_ap1   dn_cmd_a       dn_buf_a       vdd            vdd     sg13_lv_pmos w=12u l=0.13u ng=2
-xmcmd_ap2   dn_cmd_a       g_up_a         vdd            vdd     sg13_lv_pmos w=4u l=0.13u ng=1
-xmcmd_an1   dn_cmd_a       dn_buf_a       dn_cmd_a_mid   vss     sg13_lv_nmos w=30u l=0.13u ng=6
-xmcmd_an2   dn_cmd_a_mid   g_up_a         vss            vss     sg13_lv_nmos w=30u l=0.13u ng=6
-xmgdn_ap1   g_dn_a_mid     g_zero         vdd            vdd     sg13_lv_pmos w=40u l=0.13u ng=8           ; zero-off sense, next to vdd for the same reason
-xmgdn_ap2   g_dn_a         dn_cmd_a       g_dn_a_mid     vdd     sg13_lv_pmos w=50u l=0.13u ng=10
-xmgdn_an    g_dn_a         dn_cmd_a       vss            vss     sg13_lv_nmos w=25u l=0.13u ng=5           ; turn-off, fast
-xmcmd_bp1   dn_cmd_b       dn_buf_b       vdd            vdd     sg13_lv_pmos w=12u l=0.13u ng=2
-xmcmd_bp2   dn_cmd_b       g_up_b         vdd            vdd     sg13_lv_pmos w=4u l=0.13u ng=1
-xmcmd_bn1   dn_cmd_b       dn_buf_b       dn_cmd_b_mid   vss     sg13_lv_nmos w=30u l=0.13u ng=6
-xmcmd_bn2   dn_cmd_b_mid   g_up_b         vss            vss     sg13_lv_nmos w=30u l=0.13u ng=6
-xmgdn_bp1   g_dn_b_mid     g_zero         vdd            vdd     sg13_lv_pmos w=40u l=0.13u ng=8
-xmgdn_bp2   g_dn_b         dn_cmd_b       g_dn_b_mid     vdd     sg13_lv_pmos w=50u l=0.13u ng=10
-xmgdn_bn    g_dn_b         dn_cmd_b       vss            vss     sg13_lv_nmos w=25u l=0.13u ng=5
+xmdia_n   dn_a_n    dn_a      vss       vss     sg13_lv_nmos w=16u  l=0.13u ng=2
+xmdia_p   dn_a_n    dn_a      vdd       vdd     sg13_lv_pmos w=40u  l=0.13u ng=4
+xmdsa     g_dn_a_m  g_za      vdd       vdd     sg13_lv_pmos w=32u  l=0.13u ng=3
+xmdca     g_dn_a    dn_a_n    g_dn_a_m  vdd     sg13_lv_pmos w=32u  l=0.13u ng=3
+xmdla     g_dn_a    dn_a_n    vss       vss     sg13_lv_nmos w=32u  l=0.13u ng=3
 
-* -------------------------------------------------------------- zero command
-* zero_on_n falls in the zero window once both pull-up gates are above Vtn.
-xmcmdz_pz   zero_on_n      zero_buf       vdd            vdd     sg13_lv_pmos w=40u l=0.13u ng=8
-xmcmdz_pua  zero_on_n      g_up_a         vdd            vdd     sg13_lv_pmos w=4u l=0.13u ng=1
-xmcmdz_pub  zero_on_n      g_up_b         vdd            vdd     sg13_lv_pmos w=4u l=0.13u ng=1
-xmcmdz_n1   zero_on_n      zero_buf       zero_on_n_1    vss     sg13_lv_nmos w=50u l=0.13u ng=10          ; drives the coupling capacitor and the cascoded pull-down
-xmcmdz_n2   zero_on_n_1    g_up_a         zero_on_n_2    vss     sg13_lv_nmos w=50u l=0.13u ng=10
-xmcmdz_n3   zero_on_n_2    g_up_b         vss            vss     sg13_lv_nmos w=50u l=0.13u ng=10
-xmzonn      zero_on        zero_on_n      vss            vss     sg13_lv_nmos w=12u l=0.13u ng=2           ; drives the source follower
-xmzonp      zero_on        zero_on_n      vdd            vdd     sg13_lv_pmos w=24u l=0.13u ng=5
+* ---------------------------------------------------------------- pull-up drivers
+* A pull-up turns on only after the pull-down of its own drain is sensed off.
+xmoa_n    dn_a_off  g_dn_a    vss       vss     sg13_lv_nmos w=16u  l=0.13u ng=2    ; low threshold, holds its output against the stack Miller kick
+xmoa_p    dn_a_off  g_dn_a    vdd       vdd     sg13_lv_pmos w=16u  l=0.13u ng=2
+xmupa_p   g_up_a    up_a      vdd       vdd     sg13_lv_pmos w=80u  l=0.13u ng=8    ; fast turn-off, not interlocked
+xmupa_s   g_up_a    dn_a_off  g_up_a_m  vss     sg13_lv_nmos w=56u  l=0.13u ng=6
+xmupa_c   g_up_a_m  up_a      vss       vss     sg13_lv_nmos w=56u  l=0.13u ng=6
 
-* --------------------------------------------------------------- zero driver
-* The pull-up gate is coupled from zero_on_n and clamped to vbst while the pull-up is off,
-* so no gate here sees more than about VDD. The cascode bias near VDD/4 keeps every
-* device below 1.5 V with vbst at 1.70 V.
-xccp        zero_on_n      zero_pgate     cap_cmim w=35u l=35u                                             ; five times the pull-up gate
-xmclamp     zero_pgate     zero_pmid      vbst           vbst    sg13_lv_pmos w=16u l=0.13u ng=3
-xmzpu       zero_pmid      zero_pgate     vbst           vbst    sg13_lv_pmos w=200u l=0.13u ng=40         ; rise to vbst in about 50 ps at tt
-xmzpc       g_zero         cascode_bias   zero_pmid      vbst    sg13_lv_pmos w=200u l=0.13u ng=40
-xmzfol      vdd            zero_on        g_zero         vss     sg13_lv_nmos w=60u l=0.13u ng=12
-xmzpdc      g_zero         vdd            zero_nmid      vss     sg13_lv_nmos w=80u l=0.13u ng=16          ; cascode, holds vbst off the pull-down
-xmzpd       zero_nmid      zero_on_n      vss            vss     sg13_lv_nmos w=80u l=0.13u ng=16
-xrbias1     vdd            cascode_bias   vss            rppd w=0.5u l=115u                                ; 60 kohm, 15 uA
-xrbias2     cascode_bias   vss            vss            rppd w=0.5u l=38u
-xcbias      cascode_bias   vss            cap_cmim w=20u l=20u
+xmob_n    dn_b_off  g_dn_b    vss       vss     sg13_lv_nmos w=16u  l=0.13u ng=2
+xmob_p    dn_b_off  g_dn_b    vdd       vdd     sg13_lv_pmos w=16u  l=0.13u ng=2
+xmupb_p   g_up_b    up_b      vdd       vdd     sg13_lv_pmos w=80u  l=0.13u ng=8
+xmupb_s   g_up_b    dn_b_off  g_up_b_m  vss     sg13_lv_nmos w=56u  l=0.13u ng=6
+xmupb_c   g_up_b_m  up_b      vss       vss     sg13_lv_nmos w=56u  l=0.13u ng=6
 
-* ------------------------------------------------------------ wire estimates
-cw_out_a      out_a          vss            30f
-cw_out_b      out_b          vss            30f
-cw_g_up_a     g_up_a         vss            10f
-cw_g_up_b     g_up_b         vss            10f
-cw_g_dn_a     g_dn_a         vss            8f
-cw_g_dn_b     g_dn_b         vss            8f
-cw_g_zero     g_zero         vss            15f
-cw_zero_on_n  zero_on_n      vss            8f
-cw_zero_pgate zero_pgate     vss            5f
+* ---------------------------------------------------------------- zb driver
+* zb_on_n follows the dn_b command through the pass device only while up_a is
+* sensed off, so zb turns on after up_a is off and turns off with dn_b's
+* command. The pull-up gate is coupled from zb_on_n and refreshed to vbst by
+* the cross-coupled pair, and both pull-up and pull-down are cascoded, so no
+* oxide sees more than about 1.6 V and no channel more than 1.3 V with vbst at
+* 1.25 VDD + 50 mV.
+xmzbx     zb_on_n   g_up_a    dn_b      vss     sg13_lv_nmos w=12u  l=0.13u ng=1
+xmzbu     zb_on_n   g_up_a    vdd       vdd     sg13_lv_pmos w=6u   l=0.13u ng=1
+xmzbc     zb_on_n   dn_b_n    vdd       vdd     sg13_lv_pmos w=12u  l=0.13u ng=1
+xmzbi_n   zb_on     zb_on_n   vss       vss     sg13_lv_nmos w=4u   l=0.13u ng=1
+xmzbi_p   zb_on     zb_on_n   vdd       vdd     sg13_lv_pmos w=8u   l=0.13u ng=1
+xczbp     zb_on_n   zb_pg     cap_cmim  w=16u l=16u                                 ; 5x the pull-up gate
+xczbq     zb_on     zb_qg     cap_cmim  w=6u  l=6u
+xmzbk     zb_pg     zb_qg     vbst      vbst    sg13_lv_pmos w=8u   l=0.13u ng=1
+xmzbq     zb_qg     zb_pg     vbst      vbst    sg13_lv_pmos w=8u   l=0.13u ng=1
+xmzbpu    zb_pm     zb_pg     vbst      vbst    sg13_lv_pmos w=80u  l=0.13u ng=8
+xmzbpc    g_zb      vcas      zb_pm     vbst    sg13_lv_pmos w=80u  l=0.13u ng=8    ; cascode holds zb_pm above 0.5 V
+xmzbnc    g_zb      vdd       zb_nm     vss     sg13_lv_nmos w=50u  l=0.13u ng=5    ; cascode keeps vbst off the switch
+xmzbns    zb_nm     dn_b      vss       vss     sg13_lv_nmos w=50u  l=0.13u ng=5
+* The follower lifts g_zb to about 0.7 V from vdd before the slower vbst
+* pull-up takes over, which saves vbst charge.
+xmzbf2    vdd       dn_b_n    zb_fm     vss     sg13_lv_nmos w=32u  l=0.13u ng=3
+xmzbf1    zb_fm     g_up_a    g_zb      vss     sg13_lv_nmos w=32u  l=0.13u ng=3
+
+* ---------------------------------------------------------------- za driver
+xmzax     za_on_n   g_up_b    dn_a      vss     sg13_lv_nmos w=12u  l=0.13u ng=1
+xmzau     za_on_n   g_up_b    vdd       vdd     sg13_lv_pmos w=6u   l=0.13u ng=1
+xmzac     za_on_n   dn_a_n    vdd       vdd     sg13_lv_pmos w=12u  l=0.13u ng=1
+xmzai_n   za_on     za_on_n   vss       vss     sg13_lv_nmos w=4u   l=0.13u ng=1
+xmzai_p   za_on     za_on_n   vdd       vdd     sg13_lv_pmos w=8u   l=0.13u ng=1
+xczap     za_on_n   za_pg     cap_cmim  w=16u l=16u
+xczaq     za_on     za_qg     cap_cmim  w=6u  l=6u
+xmzak     za_pg     za_qg     vbst      vbst    sg13_lv_pmos w=8u   l=0.13u ng=1
+xmzaq     za_qg     za_pg     vbst      vbst    sg13_lv_pmos w=8u   l=0.13u ng=1
+xmzapu    za_pm     za_pg     vbst      vbst    sg13_lv_pmos w=80u  l=0.13u ng=8
+xmzapc    g_za      vcas      za_pm     vbst    sg13_lv_pmos w=80u  l=0.13u ng=8
+xmzanc    g_za      vdd       za_nm     vss     sg13_lv_nmos w=50u  l=0.13u ng=5
+xmzans    za_nm     dn_a      vss       vss     sg13_lv_nmos w=50u  l=0.13u ng=5
+xmzaf2    vdd       dn_a_n    za_fm     vss     sg13_lv_nmos w=32u  l=0.13u ng=3
+xmzaf1    za_fm     g_up_b    g_za      vss     sg13_lv_nmos w=32u  l=0.13u ng=3
+
+* ---------------------------------------------------------------- cascode bias
+* VDD/15 keeps the cascode gate-source below 1.65 V with vbst at its maximum.
+xrcas1    vdd       vcas      vss       rppd w=0.5u l=110u                            ; 57 kohm, 20 uA
+xrcas2    vcas      vss       vss       rppd w=0.5u l=8u
+xccas     vcas      vss       cap_cmim  w=20u l=20u
+
+* ---------------------------------------------------------------- wire estimates
+cwout_a   out_a     vss       30f
+cwout_b   out_b     vss       30f
+cwup_a    g_up_a    vss       10f
+cwup_b    g_up_b    vss       10f
+cwdn_a    g_dn_a    vss       8f
+cwdn_b    g_dn_b    vss       8f
+cwza      g_za      vss       15f
+cwzb      g_zb      vss       15f
 
 .ends stage
