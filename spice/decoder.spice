@@ -9,8 +9,9 @@ xmenp      en_n       en        vdd        vdd   sg13_lv_pmos w=2u  l=0.13u ng=1
 
 * ---------------------------------------------------------------- window stretch
 * ph1 sets the end of both windows and ph2 their start, so delaying ph1 by one
-* inverter pair (about 55 ps at tt) widens both commands by that much. The
-* stage spends it on its sensed turn-on, and the commands still never overlap.
+* inverter pair widens both commands by that delay. The stage spends it on its
+* sensed turn-on. The delay must stay below 60 degrees, beyond which the
+* windows shrink again.
 xmd1n      ph1_d1     ph1       vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
 xmd1p      ph1_d1     ph1       vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
 xmd2n      ph1_dly    ph1_d1    vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1

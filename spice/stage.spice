@@ -55,9 +55,8 @@ xmupb_c   g_up_b_m  up_b      vss       vss     sg13_lv_nmos w=56u  l=0.13u ng=6
 * zb_on_n follows the dn_b command through the pass device only while up_a is
 * sensed off, so zb turns on after up_a is off and turns off with dn_b's
 * command. The pull-up gate is coupled from zb_on_n and refreshed to vbst by
-* the cross-coupled pair, and both pull-up and pull-down are cascoded, so no
-* oxide sees more than about 1.6 V and no channel more than 1.3 V with vbst at
-* 1.25 VDD + 50 mV.
+* the cross-coupled pair. Pull-up and pull-down are cascoded so that vbst never
+* lies across a single device.
 xmzbx     zb_on_n   g_up_a    dn_b      vss     sg13_lv_nmos w=12u  l=0.13u ng=1
 xmzbu     zb_on_n   g_up_a    vdd       vdd     sg13_lv_pmos w=6u   l=0.13u ng=1
 xmzbc     zb_on_n   dn_b_n    vdd       vdd     sg13_lv_pmos w=12u  l=0.13u ng=1
