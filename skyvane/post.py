@@ -27,12 +27,54 @@ PRIMARIES = {
 }
 SUPPLY_CURRENTS = ("i(vdd)", "i(vdd_pa)", "i(vdd_mid)")
 DRAIN_SUPPLIES  = ("i(vdd_pa)", "i(vdd_mid)")
-STAGE = {"a": "xdut.xa.xstage", "b": "xdut.xb.xstage"}
 
-# Stress probes: (drain, gate, source, bulk) of every device named, filled in
-# from the blocks' netlists by nets().
-BANK_DEVICES = []
-VBST_DEVICES = []
+# Stage ports as seen from the bench, "0" for ground
+STAGE_PORTS = {
+    "a": {"out_a": "xdut.a1", "out_b": "xdut.a2"},
+    "b": {"out_a": "xdut.b1", "out_b": "xdut.b2"},
+}
+SHARED_NETS = {"vmid": "xdut.vmid", "vbst": "xdut.vbst", "vdd": "vdd", "vdd_pa": "vdd_pa", "vss": "0"}
+
+# Switch handovers: outgoing gate and its off edge, incoming gate and its on
+# edge. za and zb each toggle once a cycle, so every pair is unambiguous.
+HANDOVERS = (
+    ("g_zb", "zero_off", "g_up_a", "up_on"),
+    ("g_zb", "zero_off", "g_dn_b", "dn_on"),
+    ("g_up_a", "up_off", "g_zb", "zero_on"),
+    ("g_dn_b", "dn_off", "g_zb", "zero_on"),
+    ("g_za", "zero_off", "g_dn_a", "dn_on"),
+    ("g_za", "zero_off", "g_up_b", "up_on"),
+    ("g_dn_a", "dn_off", "g_za", "zero_on"),
+    ("g_up_b", "up_off", "g_za", "zero_on"),
+)
+
+# Stress probes: (drain, gate, source, bulk) of the stage devices that see vbst
+STAGE_VBST_DEVICES = (
+    ("zb_pg", "zb_qg", "vbst", "vbst"), ("zb_qg", "zb_pg", "vbst", "vbst"),
+    ("zb_pm", "zb_pg", "vbst", "vbst"), ("g_zb", "vcas", "zb_pm", "vbst"),
+    ("g_zb", "vdd", "zb_nm", "vss"), ("zb_fm", "g_up_a", "g_zb", "vss"),
+    ("g_dn_b_m", "g_zb", "vdd", "vdd"), ("zmid", "g_zb", "out_b", "vss"),
+    ("kmid_a", "g_zb", "vmid", "vss"), ("out_b", "g_zb", "kmid_b", "vss"),
+    ("za_pg", "za_qg", "vbst", "vbst"), ("za_qg", "za_pg", "vbst", "vbst"),
+    ("za_pm", "za_pg", "vbst", "vbst"), ("g_za", "vcas", "za_pm", "vbst"),
+    ("g_za", "vdd", "za_nm", "vss"), ("za_fm", "g_up_b", "g_za", "vss"),
+    ("g_dn_a_m", "g_za", "vdd", "vdd"), ("out_a", "g_za", "zmid", "vss"),
+    ("kmid_b", "g_za", "vmid", "vss"), ("out_a", "g_zb", "kmid_a", "vss"),
+)
+BANK_DEVICES = [
+    ("xdut.xbank.d1", "xdut.xbank.g1", "0", "0"),
+    ("xdut.xbank.d2", "xdut.xbank.g2", "0", "0"),
+]
+VBOOST_DEVICES = []
+
+
+def stage_net(branch, name):
+    return STAGE_PORTS[branch].get(name) or SHARED_NETS.get(name) or f"xdut.x{branch}.xstage.{name}"
+
+
+def vbst_devices():
+    found = [tuple(stage_net(branch, net) for net in device) for branch in ("a", "b") for device in STAGE_VBST_DEVICES]
+    return found + VBOOST_DEVICES
 
 
 class PostError(Exception):
@@ -47,43 +89,60 @@ def column(table, name):
 
 
 def gate(table, branch, name):
-    return column(table, f"v({STAGE[branch]}.{name})")
+    return column(table, f"v({stage_net(branch, name)})")
+
+
+def peak_vectors():
+    """Every vector the peak figures read, in the spelling of the deck's wrdata line."""
+    names = ["v(rfout)", "v(xdut.vbst)", *SUPPLY_CURRENTS]
+    names += [name for pair in DRAINS.values() for name in pair]
+    names += [name for triple in PRIMARIES.values() for name in triple]
+    gates = {net for handover in HANDOVERS for net in handover[::2]}
+    names += [f"v({stage_net(branch, net)})" for branch in ("a", "b") for net in sorted(gates)]
+    nets = {net for device in BANK_DEVICES + vbst_devices() for net in device if net != "0"}
+    names += [f"v({net})" for net in sorted(nets)]
+    return list(dict.fromkeys(names))
 
 
 # ---------------------------------------------------------------- peak figures
 def dead_times(table, freq, vdd):
-    """Signed dead times in s of every switch handover, both branches (negative is overlap)."""
+    """Signed dead times in s of every switch handover, both branches (negative is overlap).
+
+    A zero switch turns on from drains near a rail and off from drains near
+    VDD/2, so its on and off levels differ.
+    """
     t = column(table, "time")
-    up_on, up_off = ("fall", vdd - SENSE_V), ("rise", vdd - SENSE_V)
-    dn_on, dn_off = ("rise", SENSE_V), ("fall", SENSE_V)
+    edges = {
+        "up_on": ("fall", vdd - SENSE_V), "up_off": ("rise", vdd - SENSE_V),
+        "dn_on": ("rise", SENSE_V), "dn_off": ("fall", SENSE_V),
+        "zero_on": ("rise", SENSE_V), "zero_off": ("fall", vdd / 2 + SENSE_V),
+    }
     found = []
     for branch in ("a", "b"):
-        g = {name: gate(table, branch, name) for name in ("g_up_a", "g_dn_a", "g_up_b", "g_dn_b", "g_zero")}
-
-        # entering the zero state: each outgoing switch against the zero switch
-        for name, off in (("g_up_a", up_off), ("g_dn_b", dn_off), ("g_dn_a", dn_off), ("g_up_b", up_off)):
-            found.extend(measure.edge_delays(t, g[name], off[1], off[0], g["g_zero"], SENSE_V, "rise", freq, PERIODS))
-
-        # leaving the zero state: counted from each incoming edge back to the zero switch
-        for name, on in (("g_up_a", up_on), ("g_dn_b", dn_on), ("g_dn_a", dn_on), ("g_up_b", up_on)):
-            found.extend(-measure.edge_delays(t, g[name], on[1], on[0], g["g_zero"], SENSE_V, "fall", freq, PERIODS))
-
-        # between the up and down switch of one drain, never adjacent in the sequence
+        for outgoing, off, incoming, on in HANDOVERS:
+            (off_edge, off_level), (on_edge, on_level) = edges[off], edges[on]
+            found.extend(measure.edge_delays(t, gate(table, branch, outgoing), off_level, off_edge,
+                                             gate(table, branch, incoming), on_level, on_edge, freq, PERIODS))
     return np.asarray(found)
+
+
+def voltage(table, net):
+    return np.zeros_like(column(table, "time")) if net == "0" else column(table, f"v({net})")
 
 
 def stress(table, devices):
     oxide, drain_source = [], []
     for terminals in devices:
-        ox, ds = measure.stress(*(column(table, f"v({net})") for net in terminals))
+        ox, ds = measure.stress(*(voltage(table, net) for net in terminals))
         oxide.append(ox)
         drain_source.append(ds)
     return measure.worst(oxide, "max"), measure.worst(drain_source, "max")
 
 
-def peak(table, freq, vdd):
+def peak(table, freq, vdd, notes=None):
     t = column(table, "time")
     figures = {}
+    notes = [] if notes is None else notes
 
     out = measure.phasor(t, column(table, "v(rfout)"), freq, PERIODS)
     pout_w = abs(out) ** 2 / (2 * LOAD_OHM)
@@ -108,14 +167,24 @@ def peak(table, freq, vdd):
     for branch, (plus, minus) in DRAINS.items():
         vdiff = column(table, plus) - column(table, minus)
         harmonics.append(measure.harmonic_dbc(t, vdiff, freq, PERIODS, 3))
-        figures[f"zero_{branch}_deg"] = measure.zero_state_deg(t, vdiff, freq, PERIODS, vdd / 2)
     figures["hd3_dbc"] = measure.worst(harmonics, "max")
 
     figures["idd_ma"] = -1e3 * sum(measure.mean(t, column(table, name), freq, PERIODS) for name in SUPPLY_CURRENTS)
 
-    dead = dead_times(table, freq, vdd)
-    figures["dead_min_ps"] = measure.worst(dead, "min") * 1e12
-    figures["dead_max_ps"] = measure.worst(dead, "max") * 1e12
+    # Zero-state width and dead time are shown, not judged. Where the drains
+    # or gates never form them, a note says so in place of a figure.
+    for branch, (plus, minus) in DRAINS.items():
+        vdiff = column(table, plus) - column(table, minus)
+        try:
+            figures[f"zero_{branch}_deg"] = measure.zero_state_deg(t, vdiff, freq, PERIODS, vdd / 2)
+        except measure.MeasureError as error:
+            notes.append(f"zero_{branch}_deg not measured: {error}")
+    try:
+        dead = dead_times(table, freq, vdd)
+        figures["dead_min_ps"] = measure.worst(dead, "min") * 1e12
+        figures["dead_max_ps"] = measure.worst(dead, "max") * 1e12
+    except measure.MeasureError as error:
+        notes.append(f"dead time not measured: {error}")
 
     # raw samples, because resampling can step over a short dip
     recent = t >= t[-1] - PERIODS / freq
@@ -123,7 +192,7 @@ def peak(table, freq, vdd):
     figures["vbst_err_mv"] = 1e3 * float(np.max(np.abs(vbst - 1.25 * vdd)))
 
     figures["bank_ox_v"], figures["bank_ds_v"] = stress(table, BANK_DEVICES)
-    figures["vbst_ox_v"], figures["vbst_ds_v"] = stress(table, VBST_DEVICES)
+    figures["vbst_ox_v"], figures["vbst_ds_v"] = stress(table, vbst_devices())
     return figures
 
 
@@ -192,9 +261,9 @@ def read(folder, name):
     return measure.read_table(Path(folder) / name)
 
 
-def figures_of(bench, folder, freq, vdd):
+def figures_of(bench, folder, freq, vdd, notes):
     if bench == "peak":
-        return peak(read(folder, "peak.dat"), freq, vdd)
+        return peak(read(folder, "peak.dat"), freq, vdd, notes)
     if bench == "func":
         return law({theta: read(folder, f"func_{theta}.dat") for theta in FUNC_ANGLES}, freq)
     if bench == "skew":
@@ -215,11 +284,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.dir is None or args.vdd is None:
         parser.error("the run folder and the supply are needed: set SIGNOFF_DIR and SIGNOFF_VDD, or --dir and --vdd")
+    notes = []
     try:
-        figures = figures_of(args.bench, args.dir, args.freq, args.vdd)
+        figures = figures_of(args.bench, args.dir, args.freq, args.vdd, notes)
     except (measure.MeasureError, PostError) as error:
         print(f"post {args.bench}: {error}", file=sys.stderr)
         return 1
+    for note in notes:
+        print(f"note: {note}")
     for name, value in figures.items():
         if not math.isfinite(value):
             print(f"post {args.bench}: {name} is not a number", file=sys.stderr)

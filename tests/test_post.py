@@ -20,10 +20,10 @@ def timebase(periods=24):
     return np.arange(0, periods * PERIOD + STEP / 2, STEP)
 
 
-def edges_wave(t, crossings, low, high, level):
-    """Piecewise-linear wave through RAMP-long edges that cross level at the given times."""
-    points_t, points_v = [t[0]], [low if crossings[0][1] == "rise" else high]
-    for when, edge in sorted(crossings):
+def edges_wave(t, crossings, low, high):
+    """Piecewise-linear wave through RAMP-long edges, each crossing its own level at its time."""
+    points_t, points_v = [t[0]], [low if sorted(crossings)[0][1] == "rise" else high]
+    for when, edge, level in sorted(crossings):
         before = (level - low) / (high - low) if edge == "rise" else (high - level) / (high - low)
         start = when - RAMP * before
         points_t += [start, start + RAMP]
@@ -46,31 +46,29 @@ def three_level(t, amplitude, zero_deg=60.0):
 
 def gates(t, dead):
     """Switch gates of one branch for the sequence zero, +, zero, -, handing over with dead seconds."""
-    periods = int(round(t[-1] / PERIOD))
-    up_a, dn_b, dn_a, up_b, zero = [], [], [], [], []
-    for k in range(periods + 1):
-        base = k * PERIOD
-        to_plus, to_zero1, to_minus, to_zero2 = (base + PERIOD * d / 360 for d in (60, 180, 240, 360))
-        zero += [(to_plus - dead / 2, "fall"), (to_zero1 + dead / 2, "rise"),
-                 (to_minus - dead / 2, "fall"), (to_zero2 + dead / 2, "rise")]
-        up_a += [(to_plus + dead / 2, "fall"), (to_zero1 - dead / 2, "rise")]
-        dn_b += [(to_plus + dead / 2, "rise"), (to_zero1 - dead / 2, "fall")]
-        dn_a += [(to_minus + dead / 2, "rise"), (to_zero2 - dead / 2, "fall")]
-        up_b += [(to_minus + dead / 2, "fall"), (to_zero2 - dead / 2, "rise")]
     sense_p = VDD - post.SENSE_V
+    zero_off = VDD / 2 + post.SENSE_V
+    up_a, dn_b, dn_a, up_b, za, zb = [], [], [], [], [], []
+    for k in range(int(round(t[-1] / PERIOD)) + 1):
+        to_plus, to_zero1, to_minus, to_zero2 = ((k + d / 360) * PERIOD for d in (60, 180, 240, 360))
+        zb += [(to_plus - dead / 2, "fall", zero_off), (to_zero1 + dead / 2, "rise", post.SENSE_V)]
+        up_a += [(to_plus + dead / 2, "fall", sense_p), (to_zero1 - dead / 2, "rise", sense_p)]
+        dn_b += [(to_plus + dead / 2, "rise", post.SENSE_V), (to_zero1 - dead / 2, "fall", post.SENSE_V)]
+        za += [(to_minus - dead / 2, "fall", zero_off), (to_zero2 + dead / 2, "rise", post.SENSE_V)]
+        dn_a += [(to_minus + dead / 2, "rise", post.SENSE_V), (to_zero2 - dead / 2, "fall", post.SENSE_V)]
+        up_b += [(to_minus + dead / 2, "fall", sense_p), (to_zero2 - dead / 2, "rise", sense_p)]
     return {
-        "g_up_a": edges_wave(t, up_a, 0, VDD, sense_p),
-        "g_dn_b": edges_wave(t, dn_b, 0, VDD, post.SENSE_V),
-        "g_dn_a": edges_wave(t, dn_a, 0, VDD, post.SENSE_V),
-        "g_up_b": edges_wave(t, up_b, 0, VDD, sense_p),
-        "g_zero": edges_wave(t, zero, 0, 1.25 * VDD, post.SENSE_V),
+        "g_up_a": edges_wave(t, up_a, 0, VDD), "g_dn_b": edges_wave(t, dn_b, 0, VDD),
+        "g_dn_a": edges_wave(t, dn_a, 0, VDD), "g_up_b": edges_wave(t, up_b, 0, VDD),
+        "g_za": edges_wave(t, za, 0, 1.25 * VDD), "g_zb": edges_wave(t, zb, 0, 1.25 * VDD),
     }
 
 
 @pytest.fixture
 def devices(monkeypatch):
     monkeypatch.setattr(post, "BANK_DEVICES", [("bd1", "bg1", "bs1", "bb"), ("bd2", "bg2", "bs2", "bb")])
-    monkeypatch.setattr(post, "VBST_DEVICES", [("zd", "zg", "zs", "bb")])
+    monkeypatch.setattr(post, "STAGE_VBST_DEVICES", (("out_a", "g_za", "zmid", "vss"),))
+    monkeypatch.setattr(post, "VBOOST_DEVICES", [("zd", "zg", "zs", "bb")])
 
 
 def peak_table(hd3_a=0.1, hd3_b=0.05, dead_a=5e-12, dead_b=8e-12, current_sign=1.0):
@@ -88,7 +86,8 @@ def peak_table(hd3_a=0.1, hd3_b=0.05, dead_a=5e-12, dead_b=8e-12, current_sign=1
         table[f"v(xdut.xcomb.p{branch}2)"] = -0.6 * np.cos(w * t)
         table[f"l.xdut.xcomb.lp{branch}#branch"] = current_sign * 0.01 * np.cos(w * t - math.radians(20))
         for name, wave in gates(t, dead).items():
-            table[f"v({post.STAGE[branch]}.{name})"] = wave
+            table[f"v(xdut.x{branch}.xstage.{name})"] = wave
+        table[f"v(xdut.x{branch}.xstage.zmid)"] = np.full_like(t, VDD / 2)
 
     table["i(vdd)"] = np.full_like(t, -5e-3)
     table["i(vdd_pa)"] = np.full_like(t, -10e-3)
@@ -253,3 +252,13 @@ def test_main_prints_figures(tmp_path, capsys):
     assert post.main(["skew", "--dir", str(tmp_path), "--vdd", "1.2"]) == 0
     printed = capsys.readouterr().out
     assert printed.startswith("skew_deg = -1")
+
+
+def test_peak_unformed_gates_leave_a_note(devices):
+    table = peak_table()
+    table["v(xdut.xb.xstage.g_zb)"] = np.zeros_like(table["time"])
+    notes = []
+    figures = post.peak(table, FREQ, VDD, notes)
+    assert "dead_min_ps" not in figures
+    assert any(note.startswith("dead time not measured") for note in notes)
+    assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
