@@ -1,0 +1,37 @@
+startup: internal rails from mid_en with the phases running
+* ----------------------------------------------------------------------------
+* startup.sp  mid-rail buffer and gate supply start-up
+* ----------------------------------------------------------------------------
+
+.param fclk = 2.44g
+.param tper = {1/fclk}
+
+* ---------------------------------------------------------------- supplies
+vdd      vdd      0        {vdd}
+vmidsup  vdd_mid  0        {vdd}
+
+* ---------------------------------------------------------------- ph1a clock
+vph      ph_src   0        pulse(0 {vdd} 0 30p 30p {tper/2-30p} {tper})
+rph      ph_src   ph1a     50
+xinbuf   ph1a     clk      vdd      0        inbuf
+
+* ---------------------------------------------------------------- enable
+ven      en_src   0        pulse(0 {vdd} 5n 100p 100p 10u 20u)
+ren      en_src   mid_en   1k
+
+* ---------------------------------------------------------------- rails
+xmid     mid_en   vmid     vdd_mid  0        midbuf
+xbst     clk      mid_en   vbst     vmid     vdd      0        vboost
+
+.control
+save v(mid_en) v(vmid) v(vbst)
+tran 50p 700n
+meas tran vmid_end_v avg v(vmid) from=650n to=700n
+meas tran vbst_end_v avg v(vbst) from=650n to=700n
+meas tran vbst_peak_v max v(vbst)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(mid_en) v(vmid) v(vbst)
+.endc
+
+.end
