@@ -40,7 +40,7 @@ rload rfout 0 50
 
 * Both rails start settled, because their start-up takes far longer than these
 * runs. The startup bench shows the settling itself.
-.ic v(xdut.vmid)={vdd/2} v(xdut.vbst)={1.25*vdd}
+.ic v(xdut.vmid)={vdd/2} v(xdut.vbst)={vdd/2+0.78}
 
 .include spice/branch.spice
 .include spice/skyvane.spice

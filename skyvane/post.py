@@ -17,6 +17,7 @@ PERIODS       = 16        # whole periods at the end of a record
 SKEW_PERIODS  = 8
 SENSE_V       = 0.4       # gate drive taken as a switch's threshold for dead time
 HALT_WINDOW_S = 20e-9
+VBST_ABOVE_MID = 0.78     # vbst regulation target above VDD/2, V
 FUNC_ANGLES   = (0, 60, 120, 150)
 
 # ---------------------------------------------------------------- probed nets
@@ -66,6 +67,10 @@ BANK_DEVICES = [
     ("xdut.xbank.d2", "xdut.xbank.g2", "0", "0"),
 ]
 VBOOST_DEVICES = []
+
+
+def vbst_target(vdd):
+    return vdd / 2 + VBST_ABOVE_MID
 
 
 def stage_net(branch, name):
@@ -189,7 +194,7 @@ def peak(table, freq, vdd, notes=None):
     # raw samples, because resampling can step over a short dip
     recent = t >= t[-1] - PERIODS / freq
     vbst = column(table, "v(xdut.vbst)")[recent]
-    figures["vbst_err_mv"] = 1e3 * float(np.max(np.abs(vbst - 1.25 * vdd)))
+    figures["vbst_err_mv"] = 1e3 * float(np.max(np.abs(vbst - vbst_target(vdd))))
 
     figures["bank_ox_v"], figures["bank_ds_v"] = stress(table, BANK_DEVICES)
     figures["vbst_ox_v"], figures["vbst_ds_v"] = stress(table, vbst_devices())
@@ -233,11 +238,12 @@ def startup(table, vdd):
         raise PostError(f"mid_en rises {len(edges)} times, not once")
     start = edges[0]
     mid_ns = measure.settle_ns(t, vmid, vdd / 2, 0.01, start)
-    bst_ns = measure.settle_ns(t, vbst, 1.25 * vdd, 0.02, start)
+    target = vbst_target(vdd)
+    bst_ns = measure.settle_ns(t, vbst, target, 0.02, start)
 
     # vbst error from its first entry into the band, overshoot included
-    inside = np.flatnonzero((t >= start) & (np.abs(vbst - 1.25 * vdd) <= 0.02 * 1.25 * vdd))
-    error = np.abs(vbst[inside[0]:] - 1.25 * vdd)
+    inside = np.flatnonzero((t >= start) & (np.abs(vbst - target) <= 0.02 * target))
+    error = np.abs(vbst[inside[0]:] - target)
     return {
         "settle_ns": max(mid_ns, bst_ns),
         "vmid_settle_ns": mid_ns,

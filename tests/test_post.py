@@ -92,8 +92,8 @@ def peak_table(hd3_a=0.1, hd3_b=0.05, dead_a=5e-12, dead_b=8e-12, current_sign=1
     table["i(vdd)"] = np.full_like(t, -5e-3)
     table["i(vdd_pa)"] = np.full_like(t, -10e-3)
     table["i(vdd_mid)"] = np.full_like(t, -0.2e-3)
-    vbst = np.full_like(t, 1.25 * VDD + 0.020)
-    vbst[-100] = 1.25 * VDD - 0.030
+    vbst = np.full_like(t, post.vbst_target(VDD) + 0.020)
+    vbst[-100] = post.vbst_target(VDD) - 0.030
     table["v(xdut.vbst)"] = vbst
     table["v(xdut.vmid)"] = np.full_like(t, VDD / 2)
 
@@ -194,14 +194,16 @@ def startup_table(tau_mid, tau_bst, mid_final=VDD / 2):
     table = {"time": t}
     table["v(mid_en)"] = np.interp(t, [0, start - 50e-12, start + 50e-12, t[-1]], [0, 0, VDD, VDD])
     table["v(vmid)"] = np.where(rising, mid_final * (1 - np.exp(-(t - start) / tau_mid)), 0.0)
-    table["v(vbst)"] = np.where(rising, VDD + 0.25 * VDD * (1 - np.exp(-(t - start) / tau_bst)), VDD)
+    target = post.vbst_target(VDD)
+    table["v(vbst)"] = np.where(rising, VDD + (target - VDD) * (1 - np.exp(-(t - start) / tau_bst)), VDD)
     return table
 
 
 @pytest.mark.parametrize("tau_mid, tau_bst", [(100e-9, 20e-9), (20e-9, 100e-9)])
 def test_startup_slower_rail_sets_figure(tau_mid, tau_bst):
     figures = post.startup(startup_table(tau_mid, tau_bst), VDD)
-    expected = max(tau_mid * math.log(100), tau_bst * math.log(0.25 * VDD / (0.02 * 1.25 * VDD)))
+    target = post.vbst_target(VDD)
+    expected = max(tau_mid * math.log(100), tau_bst * math.log((target - VDD) / (0.02 * target)))
     assert figures["settle_ns"] == pytest.approx(expected * 1e9, rel=0.01)
 
 
