@@ -100,3 +100,69 @@ the bench or row of this project that covers the case. Rows are those of
      - Every bench run under about 6 minutes, skew samples of 6 ns, one job per
        bench and corner.
      - CI wall time, recorded in runs/
+
+2 Findings on revision 3
+========================
+
+Simulation of the first two drive paths showed that sg13_lv cannot carry the
+plan's narrow pulses at 2.44 GHz. FO4 is about 70 ps at tt with 100 ps edges,
+while a zero state lasts 68 ps. Revision 3 of the plan therefore sends only
+wide signals through the chains, forms the zero states in the stage with a
+series pair of zero switches (za, zb) whose gates toggle once a cycle, and
+regulates vbst to VDD/2 + 0.78 V so that a plain inverter on vbst both level
+shifts and stays within the stress limits. A reviewer who had no part in the
+design was given the specification, revision 2 and the change, and worked the
+cases below with small ngspice decks of the stage alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-A
+     - An interlock that senses the outgoing gate directly still costs a gate
+       delay on each side of every zero state (54 ps at ff_cold, 110 to 114 ps
+       at ss), so the zero pair conducts for at most 14 ps of the 68 ps zero
+       state. With ideal drive at ss_hot the branch lost 10.5 dB of power and
+       the third harmonic rose to -2 dBc. With the interlock removed every
+       figure improved, so a planted fault removing it could never fail a
+       row.
+     - serious
+     - Break-before-make is set in the decoder between wide edges of matched
+       chains, a few ps of non-overlap, and the series path bounds any
+       overlap that remains. The planted circuit fault shifts a chain edge
+       instead.
+     - rows function, hd3_bt, hd3_dect, pout_bt and pout_dect; dead_min_ps
+       printed by the peak benches; the chain-edge fault (not built yet,
+       listed in signoff/pending)
+   * - R3-B
+     - At vmid + 0.78 V a 130 um pair is 1.31 to 1.80 times the resistance of
+       up plus down, against the plan's 20%.
+     - moderate
+     - za and zb about 195 um each (ratios 0.87 to 1.20).
+     - rows hd3_bt, hd3_dect and model_agree
+   * - R3-C
+     - The stacked sensing devices and zero drivers bring the supply current
+       to 35.5 mA with the 195 um pair.
+     - moderate
+     - Plain last inverters (R3-A) bring the chain cost back to about 3 mA a
+       branch. Table 4.3 is recomputed for the chosen drive.
+     - row idd_bt
+   * - R3-D
+     - out_a rising while za is on kicks g_za up to 1.54 V at ff_cold, so the
+       zero driver's NMOS sees 1.55 to 1.59 V with vbst 50 mV high.
+     - moderate
+     - Cascode only the pull-down of the zero-gate driver, with its gate at
+       VDD, which leaves the rising edge as it is.
+     - rows vbst_ds_bt and vbst_ds_dect
+   * - R3-E
+     - Keepers gated by the slow zero gates still conduct while the drains
+       move to a rail, so 0.08 to 0.15 mA a branch flows into vmid.
+     - moderate
+     - Gate the keepers from earlier, faster nodes, or size the buffer to
+       sink 0.3 mA and show its loop and error at that load.
+     - rows midbuf_pm and startup; vmid error printed by startup
