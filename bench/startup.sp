@@ -23,11 +23,13 @@ ren      en_src   mid_en   1k
 xmid     mid_en   vmid     vdd_mid  0        midbuf
 xbst     clk      mid_en   vbst     vmid     vdd      0        vboost
 
+* The run ends at 500 ns, which covers the slowest settling (about 450 ns
+* at ss_hot) and keeps the run inside the bench time limit at ff_cold.
 .control
 save v(mid_en) v(vmid) v(vbst)
-tran 50p 700n
-meas tran vmid_end_v avg v(vmid) from=650n to=700n
-meas tran vbst_end_v avg v(vbst) from=650n to=700n
+tran 50p 500n
+meas tran vmid_end_v avg v(vmid) from=450n to=500n
+meas tran vbst_end_v avg v(vbst) from=450n to=500n
 meas tran vbst_peak_v max v(vbst)
 set wr_singlescale
 set wr_vecnames

@@ -202,7 +202,7 @@ xcea     ea      ead     cap_cmim w=18u l=18u                          ; 0.5 pF
 xceb     eb      ebd     cap_cmim w=18u l=18u                          ; matches xcea
 xlea     ea      eb      vbst    vbst    sg13_lv_pmos w=2u   l=0.13u    ; restores the high level
 xleb     eb      ea      vbst    vbst    sg13_lv_pmos w=2u   l=0.13u    ; matches xlea
-xhpa     hpa     ea      vbst    vbst    sg13_lv_pmos w=48u  l=0.13u ng=8 ; lifts xsca gate in 40 ps
+xhpa     hpa     ea      vbst    vbst    sg13_lv_pmos w=48u  l=0.13u ng=8 ; lifts the xsca gate ahead of the plate
 xhqa     ha      vmid    hpa     vbst    sg13_lv_pmos w=48u  l=0.13u ng=8 ; cascode, same size
 xhca     ha      vdd     hca     vss     sg13_lv_nmos w=24u  l=0.13u ng=4 ; cascode
 xhda     hca     bab     hda     vss     sg13_lv_nmos w=24u  l=0.13u ng=4 ; plate-low interlock
@@ -216,7 +216,7 @@ xheb     hdb     pha     vss     vss     sg13_lv_nmos w=24u  l=0.13u ng=4 ; matc
 * flying capacitors and switches
 * The charge-switch wells follow the top plates, which forward-biases
 * them while the plate is below vdd and speeds the recharge at ss_hot.
-xcfa     ta      ba      cap_cmim w=61u l=61u                          ; 5.6 pF, 3.3 mA at ss_hot
+xcfa     ta      ba      cap_cmim w=61u l=61u                          ; 5.6 pF, 4 mA at ss_hot
 xcfb     tb      bb      cap_cmim w=61u l=61u                          ; matches xcfa
 xsta     vbst    ga      ta      vbst    sg13_lv_pmos w=160u l=0.13u ng=32 ; 15 ohm transfer
 xstb     vbst    gb      tb      vbst    sg13_lv_pmos w=160u l=0.13u ng=32 ; matches xsta
@@ -241,8 +241,9 @@ xcd3     tap     vss     cap_cmim w=24.5u l=24.5u                      ; 0.9 pF
 * overshoot or a load step) is brought down by a small sink that the
 * same comparator decision enables.
 xblen    q       hold    blen    vdd vss vboost_nor2
-xblc     vbst    vdd     blc     vss     sg13_lv_nmos w=1u   l=0.13u    ; cascode
-xbls     blc     blen    vss     vss     sg13_lv_nmos w=1u   l=0.5u     ; 140 uA at tt
+xrbl     vbst    blr     vss  rppd w=0.5u l=18u                        ; 9 kohm, 150 uA at tt, takes the drop
+xblc     blr     vdd     blc     vss     sg13_lv_nmos w=2u   l=0.13u    ; cascode while off
+xbls     blc     blen    vss     vss     sg13_lv_nmos w=2u   l=0.13u    ; switch
 
 * precharge and reservoir
 xmpre    vdd     vdd     vbst    vss     sg13_lv_nmos w=2u   l=0.13u    ; vbst near vdd - Vth before start
