@@ -68,6 +68,31 @@ schematic unless a note says otherwise.
   A VDD/4 cascode bias from an rppd divider and a source follower from vdd
   for the first part of the rise brought it to 50 ps.
 
+2.6 Zero path that never conducts
+  The second drive path made the zero states with a series pair of zero
+  switches whose gates toggle once a cycle, but each zero switch turned on
+  only after the outgoing pull-down had been sensed off through an inverter,
+  and its cascoded driver on vbst took 70 to 150 ps to rise. The two zero
+  gates were never high together at 2.44 GHz, so the drains floated in the
+  zero states. At tt the whole circuit still gave +7.2 dBm, but the
+  outphasing law missed by 2.8 dB (row function_tt). The fix retargets vbst
+  so that plain inverters drive the zero gates, and sets break-before-make in
+  the decoder between wide edges instead of sensing it.
+
+2.7 Late up switch from sensing through a NAND
+  A pull-up that waited for its own drain's pull-down through an inverter
+  and a NAND turned on 20 to 50 ps late, which cost up to 10 dB of third
+  harmonic in an ideal-drive experiment.
+
+2.8 Miller kick on a sense inverter
+  An 8 um sense inverter was kicked to 1.67 V through the gate-drain
+  capacitance of the switch it watched. A 16 um inverter holds its node.
+
+2.9 Duty distortion in the complement path
+  The pass-gate complement of a phase stretched one half of the period at
+  ss_hot (228 against 198 ps), which made the plus and minus windows unequal.
+  It is not fixed in the second drive path.
+
 3 Measurements
 ==============
 
@@ -81,3 +106,45 @@ schematic unless a note says otherwise.
   The vbst error was first taken from the uniformly resampled window, which
   can step over a dip one sample long. It is taken from the simulator's own
   samples now.
+
+4 Internal rails
+================
+
+4.1 Error amplifier on the middle of the replica chain
+  The mid-rail buffer's error amplifier first drove the middle of the
+  replica chain, so the vmid offset was the chain's current imbalance over
+  the amplifier's gm. It drives the chain's top PMOS now, with its load PMOS
+  matched to the chain PMOS, which removed a 4 to 6 mV systematic error.
+
+4.2 Starved replica chain at ss_cold
+  The PMOS threshold at ss_cold is close to VDD/2, which starved the replica
+  chain and left 41 degrees of phase margin. A wider replica with the PMOS
+  wells tied to their sources restored 70 degrees.
+
+4.3 Loop probe outside the loop
+  A loop-gain probe at the buffer's port measured no loop at all, because
+  the followers and the reservoir share that node. The core cell now keeps
+  the follower sources apart from vmid so the probe sits inside the loop.
+
+4.4 Comparator too slow at ss_cold
+  A StrongARM latch clocked at 2.44 GHz did not resolve at ss_cold. The pump
+  decides at half the clock rate behind a preamplifier that lifts the common
+  mode.
+
+4.5 Divider that would not toggle
+  A static divide-by-two failed to toggle at ss_hot. Its dynamic
+  replacement left a floating output that broke the operating point at
+  ss_cold, fixed with a bleed resistor, and saw 1.57 V drain-source at
+  ff_cold from clock feedthrough, fixed with small capacitors on its floating
+  nodes.
+
+4.6 vbst runaway during start-up
+  At ss_cold both comparator inputs began below threshold, the decision
+  followed the latch offset and vbst ran away. A hold stops pumping until
+  vmid can be compared, and vmid is grounded while the buffer is off so that
+  vbst cannot chase a floating vmid.
+
+4.7 Pump that can only add charge
+  With a 200 pF reservoir vbst sat 44 mV high when unloaded, because the pump
+  can only add charge. The reservoir grew to 400 pF and a 150 uA bleed,
+  enabled by the same decision, takes charge away.
