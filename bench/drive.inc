@@ -27,7 +27,7 @@ rph1b  ph1b_s  ph1b  50
 rph2b  ph2b_s  ph2b  50
 
 * ---------------------------------------------------------------- controls through 1 kohm
-vmid_en  mid_en_s  0  pwl(0 0 100p 0 200p {vdd})
+vmid_en  mid_en_s  0  {vdd}
 ven      en_s      0  pwl(0 0 {en_at} 0 {en_at+100p} {vdd})
 vband    band_s    0  {band*vdd}
 rmid_en  mid_en_s  mid_en  1k
@@ -38,8 +38,8 @@ rband    band_s    band    1k
 xdut  ph1a ph2a ph1b ph2b en mid_en band rfout vdd vdd_pa vdd_mid 0  skyvane fband={freq}
 rload rfout 0 50
 
-* Both rails start settled, because their start-up takes far longer than these
-* runs. The startup bench shows the settling itself.
+* mid_en is high from the start and both rails start settled, because their
+* start-up takes far longer than these runs. The startup bench shows it.
 .ic v(xdut.vmid)={vdd/2} v(xdut.vbst)={vdd/2+0.78}
 
 .include spice/branch.spice

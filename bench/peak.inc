@@ -12,21 +12,16 @@
 .control
 set wr_singlescale
 set wr_vecnames
-set vectors = ( v(rfout) v(xdut.vbst) i(vdd) i(vdd_pa) i(vdd_mid) v(xdut.a1) v(xdut.a2) v(xdut.b1)
-+ v(xdut.b2) v(xdut.xcomb.pa1) v(xdut.xcomb.pa2) l.xdut.xcomb.lpa#branch v(xdut.xcomb.pb1)
-+ v(xdut.xcomb.pb2) l.xdut.xcomb.lpb#branch v(xdut.xa.xstage.g_dn_a) v(xdut.xa.xstage.g_dn_b)
+set vectors = ( v(rfout) v(xdut.vbst) i(vdd) i(vdd_pa) i(vdd_mid) v(xdut.a1) v(xdut.a2) v(xdut.b1) v(xdut.b2)
++ v(xdut.xcomb.pa1) v(xdut.xcomb.pa2) l.xdut.xcomb.lpa#branch v(xdut.xcomb.pb1) v(xdut.xcomb.pb2)
++ l.xdut.xcomb.lpb#branch v(xdut.xa.xstage.g_dn_a) v(xdut.xa.xstage.g_dn_b)
 + v(xdut.xa.xstage.g_up_a) v(xdut.xa.xstage.g_up_b) v(xdut.xa.xstage.g_za) v(xdut.xa.xstage.g_zb)
 + v(xdut.xb.xstage.g_dn_a) v(xdut.xb.xstage.g_dn_b) v(xdut.xb.xstage.g_up_a)
 + v(xdut.xb.xstage.g_up_b) v(xdut.xb.xstage.g_za) v(xdut.xb.xstage.g_zb) v(vdd) v(xdut.vmid)
-+ v(xdut.xa.xstage.g_dn_a_m) v(xdut.xa.xstage.g_dn_b_m) v(xdut.xa.xstage.kmid_a)
-+ v(xdut.xa.xstage.kmid_b) v(xdut.xa.xstage.vcas) v(xdut.xa.xstage.za_fm) v(xdut.xa.xstage.za_nm)
-+ v(xdut.xa.xstage.za_pg) v(xdut.xa.xstage.za_pm) v(xdut.xa.xstage.za_qg) v(xdut.xa.xstage.zb_fm)
-+ v(xdut.xa.xstage.zb_nm) v(xdut.xa.xstage.zb_pg) v(xdut.xa.xstage.zb_pm) v(xdut.xa.xstage.zb_qg)
-+ v(xdut.xa.xstage.zmid) v(xdut.xb.xstage.g_dn_a_m) v(xdut.xb.xstage.g_dn_b_m)
-+ v(xdut.xb.xstage.kmid_a) v(xdut.xb.xstage.kmid_b) v(xdut.xb.xstage.vcas) v(xdut.xb.xstage.za_fm)
-+ v(xdut.xb.xstage.za_nm) v(xdut.xb.xstage.za_pg) v(xdut.xb.xstage.za_pm) v(xdut.xb.xstage.za_qg)
-+ v(xdut.xb.xstage.zb_fm) v(xdut.xb.xstage.zb_nm) v(xdut.xb.xstage.zb_pg) v(xdut.xb.xstage.zb_pm)
-+ v(xdut.xb.xstage.zb_qg) v(xdut.xb.xstage.zmid) v(xdut.xbank.d1) v(xdut.xbank.d2) v(xdut.xbank.g1)
++ v(xdut.xa.dn_a) v(xdut.xa.dn_b) v(xdut.xa.xstage.kmid_a) v(xdut.xa.xstage.kmid_b)
++ v(xdut.xa.xstage.za_m) v(xdut.xa.xstage.zb_m) v(xdut.xa.xstage.zmid) v(xdut.xb.dn_a)
++ v(xdut.xb.dn_b) v(xdut.xb.xstage.kmid_a) v(xdut.xb.xstage.kmid_b) v(xdut.xb.xstage.za_m)
++ v(xdut.xb.xstage.zb_m) v(xdut.xb.xstage.zmid) v(xdut.xbank.d1) v(xdut.xbank.d2) v(xdut.xbank.g1)
 + v(xdut.xbank.g2) )
 save $vectors
 run

@@ -31,8 +31,8 @@ DRAIN_SUPPLIES  = ("i(vdd_pa)", "i(vdd_mid)")
 
 # Stage ports as seen from the bench, "0" for ground
 STAGE_PORTS = {
-    "a": {"out_a": "xdut.a1", "out_b": "xdut.a2"},
-    "b": {"out_a": "xdut.b1", "out_b": "xdut.b2"},
+    "a": {"out_a": "xdut.a1", "out_b": "xdut.a2", "dn_a": "xdut.xa.dn_a", "dn_b": "xdut.xa.dn_b"},
+    "b": {"out_a": "xdut.b1", "out_b": "xdut.b2", "dn_a": "xdut.xb.dn_a", "dn_b": "xdut.xb.dn_b"},
 }
 SHARED_NETS = {"vmid": "xdut.vmid", "vbst": "xdut.vbst", "vdd": "vdd", "vdd_pa": "vdd_pa", "vss": "0"}
 
@@ -51,16 +51,11 @@ HANDOVERS = (
 
 # Stress probes: (drain, gate, source, bulk) of the stage devices that see vbst
 STAGE_VBST_DEVICES = (
-    ("zb_pg", "zb_qg", "vbst", "vbst"), ("zb_qg", "zb_pg", "vbst", "vbst"),
-    ("zb_pm", "zb_pg", "vbst", "vbst"), ("g_zb", "vcas", "zb_pm", "vbst"),
-    ("g_zb", "vdd", "zb_nm", "vss"), ("zb_fm", "g_up_a", "g_zb", "vss"),
-    ("g_dn_b_m", "g_zb", "vdd", "vdd"), ("zmid", "g_zb", "out_b", "vss"),
-    ("kmid_a", "g_zb", "vmid", "vss"), ("out_b", "g_zb", "kmid_b", "vss"),
-    ("za_pg", "za_qg", "vbst", "vbst"), ("za_qg", "za_pg", "vbst", "vbst"),
-    ("za_pm", "za_pg", "vbst", "vbst"), ("g_za", "vcas", "za_pm", "vbst"),
-    ("g_za", "vdd", "za_nm", "vss"), ("za_fm", "g_up_b", "g_za", "vss"),
-    ("g_dn_a_m", "g_za", "vdd", "vdd"), ("out_a", "g_za", "zmid", "vss"),
-    ("kmid_b", "g_za", "vmid", "vss"), ("out_a", "g_zb", "kmid_a", "vss"),
+    ("g_za", "dn_a", "vbst", "vbst"), ("g_za", "vdd", "za_m", "vss"), ("za_m", "dn_a", "vss", "vss"),
+    ("g_zb", "dn_b", "vbst", "vbst"), ("g_zb", "vdd", "zb_m", "vss"), ("zb_m", "dn_b", "vss", "vss"),
+    ("out_a", "g_za", "zmid", "vss"), ("zmid", "g_zb", "out_b", "vss"),
+    ("out_a", "g_za", "kmid_a", "vss"), ("kmid_a", "g_zb", "vmid", "vss"),
+    ("out_b", "g_zb", "kmid_b", "vss"), ("kmid_b", "g_za", "vmid", "vss"),
 )
 BANK_DEVICES = [
     ("xdut.xbank.d1", "xdut.xbank.g1", "0", "0"),

@@ -7,25 +7,15 @@
 xmenn      en_n       en        vss        vss   sg13_lv_nmos w=1u  l=0.13u ng=1
 xmenp      en_n       en        vdd        vdd   sg13_lv_pmos w=2u  l=0.13u ng=1
 
-* ---------------------------------------------------------------- window stretch
-* ph1 sets the end of both windows and ph2 their start, so delaying ph1 by one
-* inverter pair widens both commands by that delay. The stage spends it on its
-* sensed turn-on. The delay must stay below 60 degrees, beyond which the
-* windows shrink again.
-xmd1n      ph1_d1     ph1       vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
-xmd1p      ph1_d1     ph1       vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
-xmd2n      ph1_dly    ph1_d1    vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
-xmd2p      ph1_dly    ph1_d1    vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
-
 * ---------------------------------------------------------------- phase splitters
 * The pass gate stands in for the missing inverter of the complement path, and
 * the cross-coupled pair pulls the true and complement crossings together.
-xm1in      ph1_inv    ph1_dly   vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
-xm1ip      ph1_inv    ph1_dly   vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
+xm1in      ph1_inv    ph1       vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
+xm1ip      ph1_inv    ph1       vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
 xm1tn      ph1_t      ph1_inv   vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1   ; drives two detector inputs
 xm1tp      ph1_t      ph1_inv   vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
-xm1gn      ph1_late   vdd       ph1_dly    vss   sg13_lv_nmos w=4u  l=0.13u ng=1   ; about one inverter delay
-xm1gp      ph1_late   vss       ph1_dly    vdd   sg13_lv_pmos w=12u l=0.13u ng=1
+xm1gn      ph1_late   vdd       ph1        vss   sg13_lv_nmos w=4u  l=0.13u ng=1   ; about one inverter delay
+xm1gp      ph1_late   vss       ph1        vdd   sg13_lv_pmos w=12u l=0.13u ng=1
 xm1cn      ph1_c      ph1_late  vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
 xm1cp      ph1_c      ph1_late  vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
 xm1xa      ph1_t      ph1_c     vss        vss   sg13_lv_nmos w=4u  l=0.13u ng=1   ; a third of the drivers
@@ -50,31 +40,31 @@ xm2xd      ph2_c      ph2_t     vdd        vdd   sg13_lv_pmos w=12u l=0.13u ng=1
 * Low while both phases are high (plus) or both low (minus).
 xmpna      plus_n     ph1_t     plus_m     vss   sg13_lv_nmos w=12u l=0.13u ng=1   ; stacked, twice the inverter NMOS
 xmpnb      plus_m     ph2_t     vss        vss   sg13_lv_nmos w=12u l=0.13u ng=1
-xmppa      plus_n     ph1_t     vdd        vdd   sg13_lv_pmos w=9u  l=0.13u ng=1
-xmppb      plus_n     ph2_t     vdd        vdd   sg13_lv_pmos w=9u  l=0.13u ng=1
+xmppa      plus_n     ph1_t     vdd        vdd   sg13_lv_pmos w=14u l=0.13u ng=2
+xmppb      plus_n     ph2_t     vdd        vdd   sg13_lv_pmos w=14u l=0.13u ng=2
 xmmna      minus_n    ph1_c     minus_m    vss   sg13_lv_nmos w=12u l=0.13u ng=1
 xmmnb      minus_m    ph2_c     vss        vss   sg13_lv_nmos w=12u l=0.13u ng=1
-xmmpa      minus_n    ph1_c     vdd        vdd   sg13_lv_pmos w=9u  l=0.13u ng=1
-xmmpb      minus_n    ph2_c     vdd        vdd   sg13_lv_pmos w=9u  l=0.13u ng=1
+xmmpa      minus_n    ph1_c     vdd        vdd   sg13_lv_pmos w=14u l=0.13u ng=2
+xmmpb      minus_n    ph2_c     vdd        vdd   sg13_lv_pmos w=14u l=0.13u ng=2
 
 * ---------------------------------------------------------------- outputs
 * en low parks both drains low: up commands low, down commands high.
 xmuape     up_a_m     en_n      vdd        vdd   sg13_lv_pmos w=54u l=0.13u ng=5   ; static, wide so it adds little to the rise
 xmuaps     up_a       plus_n    up_a_m     vdd   sg13_lv_pmos w=36u l=0.13u ng=4   ; drives one chain input
-xmuans     up_a       plus_n    vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
+xmuans     up_a       plus_n    vss        vss   sg13_lv_nmos w=10u l=0.13u ng=1
 xmuane     up_a       en_n      vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
 xmdbps     dn_b       plus_n    vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
 xmdbpe     dn_b       en        vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
-xmdbns     dn_b       plus_n    dn_b_m     vss   sg13_lv_nmos w=12u l=0.13u ng=1
-xmdbne     dn_b_m     en        vss        vss   sg13_lv_nmos w=18u l=0.13u ng=2   ; static
+xmdbns     dn_b       plus_n    dn_b_m     vss   sg13_lv_nmos w=16u l=0.13u ng=2
+xmdbne     dn_b_m     en        vss        vss   sg13_lv_nmos w=24u l=0.13u ng=2   ; static
 
 xmubpe     up_b_m     en_n      vdd        vdd   sg13_lv_pmos w=54u l=0.13u ng=5
 xmubps     up_b       minus_n   up_b_m     vdd   sg13_lv_pmos w=36u l=0.13u ng=4
-xmubns     up_b       minus_n   vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
+xmubns     up_b       minus_n   vss        vss   sg13_lv_nmos w=10u l=0.13u ng=1
 xmubne     up_b       en_n      vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
 xmdaps     dn_a       minus_n   vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
 xmdape     dn_a       en        vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
-xmdans     dn_a       minus_n   dn_a_m     vss   sg13_lv_nmos w=12u l=0.13u ng=1
-xmdane     dn_a_m     en        vss        vss   sg13_lv_nmos w=18u l=0.13u ng=2
+xmdans     dn_a       minus_n   dn_a_m     vss   sg13_lv_nmos w=16u l=0.13u ng=2
+xmdane     dn_a_m     en        vss        vss   sg13_lv_nmos w=24u l=0.13u ng=2
 
 .ends decoder
