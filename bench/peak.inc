@@ -18,11 +18,12 @@ set vectors = ( v(rfout) v(xdut.vbst) i(vdd) i(vdd_pa) i(vdd_mid) v(xdut.a1) v(x
 + v(xdut.xa.xstage.g_up_a) v(xdut.xa.xstage.g_up_b) v(xdut.xa.xstage.g_za) v(xdut.xa.xstage.g_zb)
 + v(xdut.xb.xstage.g_dn_a) v(xdut.xb.xstage.g_dn_b) v(xdut.xb.xstage.g_up_a)
 + v(xdut.xb.xstage.g_up_b) v(xdut.xb.xstage.g_za) v(xdut.xb.xstage.g_zb) v(vdd) v(xdut.vmid)
-+ v(xdut.xa.dn_a) v(xdut.xa.dn_b) v(xdut.xa.xstage.kmid_a) v(xdut.xa.xstage.kmid_b)
-+ v(xdut.xa.xstage.za_m) v(xdut.xa.xstage.zb_m) v(xdut.xa.xstage.zmid) v(xdut.xb.dn_a)
-+ v(xdut.xb.dn_b) v(xdut.xb.xstage.kmid_a) v(xdut.xb.xstage.kmid_b) v(xdut.xb.xstage.za_m)
-+ v(xdut.xb.xstage.zb_m) v(xdut.xb.xstage.zmid) v(xdut.xbank.d1) v(xdut.xbank.d2) v(xdut.xbank.g1)
-+ v(xdut.xbank.g2) )
++ v(xdut.xa.c1) v(xdut.xa.c2) v(xdut.xa.t1) v(xdut.xa.t2) v(xdut.xa.xstage.kmid_a)
++ v(xdut.xa.xstage.kmid_b) v(xdut.xa.xstage.za_m1) v(xdut.xa.xstage.za_m2) v(xdut.xa.xstage.zb_m1)
++ v(xdut.xa.xstage.zb_m2) v(xdut.xa.xstage.zmid) v(xdut.xb.c1) v(xdut.xb.c2) v(xdut.xb.t1)
++ v(xdut.xb.t2) v(xdut.xb.xstage.kmid_a) v(xdut.xb.xstage.kmid_b) v(xdut.xb.xstage.za_m1)
++ v(xdut.xb.xstage.za_m2) v(xdut.xb.xstage.zb_m1) v(xdut.xb.xstage.zb_m2) v(xdut.xb.xstage.zmid)
++ v(xdut.xbank.d1) v(xdut.xbank.d2) v(xdut.xbank.g1) v(xdut.xbank.g2) )
 save $vectors
 run
 wrdata peak.dat $vectors

@@ -31,8 +31,9 @@ DRAIN_SUPPLIES  = ("i(vdd_pa)", "i(vdd_mid)")
 
 # Stage ports as seen from the bench, "0" for ground
 STAGE_PORTS = {
-    "a": {"out_a": "xdut.a1", "out_b": "xdut.a2", "dn_a": "xdut.xa.dn_a", "dn_b": "xdut.xa.dn_b"},
-    "b": {"out_a": "xdut.b1", "out_b": "xdut.b2", "dn_a": "xdut.xb.dn_a", "dn_b": "xdut.xb.dn_b"},
+    branch: {"out_a": f"xdut.{branch}1", "out_b": f"xdut.{branch}2",
+             **{phase: f"xdut.x{branch}.{phase}" for phase in ("t1", "t2", "c1", "c2")}}
+    for branch in ("a", "b")
 }
 SHARED_NETS = {"vmid": "xdut.vmid", "vbst": "xdut.vbst", "vdd": "vdd", "vdd_pa": "vdd_pa", "vss": "0"}
 
@@ -51,8 +52,10 @@ HANDOVERS = (
 
 # Stress probes: (drain, gate, source, bulk) of the stage devices that see vbst
 STAGE_VBST_DEVICES = (
-    ("g_za", "dn_a", "vbst", "vbst"), ("g_za", "vdd", "za_m", "vss"), ("za_m", "dn_a", "vss", "vss"),
-    ("g_zb", "dn_b", "vbst", "vbst"), ("g_zb", "vdd", "zb_m", "vss"), ("zb_m", "dn_b", "vss", "vss"),
+    ("g_za", "c1", "vbst", "vbst"), ("g_za", "c2", "vbst", "vbst"), ("g_za", "vdd", "za_m1", "vss"),
+    ("za_m1", "c1", "za_m2", "vss"), ("za_m2", "c2", "vss", "vss"),
+    ("g_zb", "t1", "vbst", "vbst"), ("g_zb", "t2", "vbst", "vbst"), ("g_zb", "vdd", "zb_m1", "vss"),
+    ("zb_m1", "t1", "zb_m2", "vss"), ("zb_m2", "t2", "vss", "vss"),
     ("out_a", "g_za", "zmid", "vss"), ("zmid", "g_zb", "out_b", "vss"),
     ("out_a", "g_za", "kmid_a", "vss"), ("kmid_a", "g_zb", "vmid", "vss"),
     ("out_b", "g_zb", "kmid_b", "vss"), ("kmid_b", "g_za", "vmid", "vss"),

@@ -9,15 +9,15 @@ xin1     ph1       ph1_buf   vdd  vss                        inbuf
 xin2     ph2       ph2_buf   vdd  vss                        inbuf
 
 * ---------------------------------------------------------------- decoder
-xdec     ph1_buf   ph2_buf   en   cmd_up_a  cmd_dn_a  cmd_up_b  cmd_dn_b  vdd  vss  decoder
+xdec     ph1_buf   ph2_buf   en   cmd_t1  cmd_t2  cmd_c1  cmd_c2  vdd  vss  decoder
 
 * ---------------------------------------------------------------- chains
-xpup_a   cmd_up_a  up_a      vdd  vss                        predrv
-xpdn_a   cmd_dn_a  dn_a      vdd  vss                        predrv
-xpup_b   cmd_up_b  up_b      vdd  vss                        predrv
-xpdn_b   cmd_dn_b  dn_b      vdd  vss                        predrv
+xpt1     cmd_t1    t1        vdd  vss                        predrv
+xpt2     cmd_t2    t2        vdd  vss                        predrv
+xpc1     cmd_c1    c1        vdd  vss                        predrv
+xpc2     cmd_c2    c2        vdd  vss                        predrv
 
 * ---------------------------------------------------------------- stage
-xstage   up_a  dn_a  up_b  dn_b  out_a  out_b  vmid  vbst  vdd_pa  vdd  vss   stage
+xstage   t1  t2  c1  c2  out_a  out_b  vmid  vbst  vdd_pa  vdd  vss   stage
 
 .ends branch

@@ -1,70 +1,63 @@
 * ----------------------------------------------------------------------------
-* decoder.spice  three-level state decoder
+* decoder.spice  phase splitter with enable
 * ----------------------------------------------------------------------------
 
-.subckt decoder ph1 ph2 en up_a dn_a up_b dn_b vdd vss
-
-xmenn      en_n       en        vss        vss   sg13_lv_nmos w=1u  l=0.13u ng=1
-xmenp      en_n       en        vdd        vdd   sg13_lv_pmos w=2u  l=0.13u ng=1
+.subckt decoder ph1 ph2 en t1 t2 c1 c2 vdd vss
 
 * ---------------------------------------------------------------- phase splitters
-* The pass gate stands in for the missing inverter of the complement path, and
-* the cross-coupled pair pulls the true and complement crossings together.
-xm1in      ph1_inv    ph1       vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
-xm1ip      ph1_inv    ph1       vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
-xm1tn      ph1_t      ph1_inv   vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1   ; drives two detector inputs
-xm1tp      ph1_t      ph1_inv   vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
-xm1gn      ph1_late   vdd       ph1        vss   sg13_lv_nmos w=4u  l=0.13u ng=1   ; about one inverter delay
-xm1gp      ph1_late   vss       ph1        vdd   sg13_lv_pmos w=12u l=0.13u ng=1
-xm1cn      ph1_c      ph1_late  vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
-xm1cp      ph1_c      ph1_late  vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
-xm1xa      ph1_t      ph1_c     vss        vss   sg13_lv_nmos w=4u  l=0.13u ng=1   ; a third of the drivers
-xm1xb      ph1_t      ph1_c     vdd        vdd   sg13_lv_pmos w=12u l=0.13u ng=1
-xm1xc      ph1_c      ph1_t     vss        vss   sg13_lv_nmos w=4u  l=0.13u ng=1
-xm1xd      ph1_c      ph1_t     vdd        vdd   sg13_lv_pmos w=12u l=0.13u ng=1
+* The true output passes two inverters at fanout 2 and the complement three at
+* fanout 1, so both paths are inverters alone and their delays track over the
+* corners.
+xm1an      ph1_inv    ph1       vss        vss   sg13_lv_nmos w=2u  l=0.13u ng=1   ; fanout 2, two stages match three at fanout 1
+xm1ap      ph1_inv    ph1       vdd        vdd   sg13_lv_pmos w=5u  l=0.13u ng=1
+xm1bn      ph1_t      ph1_inv   vss        vss   sg13_lv_nmos w=4u  l=0.13u ng=1
+xm1bp      ph1_t      ph1_inv   vdd        vdd   sg13_lv_pmos w=10u l=0.13u ng=1
+xm1cn      ph1_c1     ph1       vss        vss   sg13_lv_nmos w=7u  l=0.13u ng=1   ; fanout 1
+xm1cp      ph1_c1     ph1       vdd        vdd   sg13_lv_pmos w=17u l=0.13u ng=2
+xm1dn      ph1_c2     ph1_c1    vss        vss   sg13_lv_nmos w=7u  l=0.13u ng=1
+xm1dp      ph1_c2     ph1_c1    vdd        vdd   sg13_lv_pmos w=17u l=0.13u ng=2
+xm1en      ph1_c      ph1_c2    vss        vss   sg13_lv_nmos w=7u  l=0.13u ng=1
+xm1ep      ph1_c      ph1_c2    vdd        vdd   sg13_lv_pmos w=17u l=0.13u ng=2
+xm1xa      ph1_t      ph1_c     vss        vss   sg13_lv_nmos w=2u  l=0.13u ng=1   ; weak, pulls the crossings together
+xm1xb      ph1_t      ph1_c     vdd        vdd   sg13_lv_pmos w=5u  l=0.13u ng=1
+xm1xc      ph1_c      ph1_t     vss        vss   sg13_lv_nmos w=2u  l=0.13u ng=1
+xm1xd      ph1_c      ph1_t     vdd        vdd   sg13_lv_pmos w=5u  l=0.13u ng=1
 
-xm2in      ph2_inv    ph2       vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
-xm2ip      ph2_inv    ph2       vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
-xm2tn      ph2_t      ph2_inv   vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
-xm2tp      ph2_t      ph2_inv   vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
-xm2gn      ph2_late   vdd       ph2        vss   sg13_lv_nmos w=4u  l=0.13u ng=1
-xm2gp      ph2_late   vss       ph2        vdd   sg13_lv_pmos w=12u l=0.13u ng=1
-xm2cn      ph2_c      ph2_late  vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
-xm2cp      ph2_c      ph2_late  vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
-xm2xa      ph2_t      ph2_c     vss        vss   sg13_lv_nmos w=4u  l=0.13u ng=1
-xm2xb      ph2_t      ph2_c     vdd        vdd   sg13_lv_pmos w=12u l=0.13u ng=1
-xm2xc      ph2_c      ph2_t     vss        vss   sg13_lv_nmos w=4u  l=0.13u ng=1
-xm2xd      ph2_c      ph2_t     vdd        vdd   sg13_lv_pmos w=12u l=0.13u ng=1
+xm2an      ph2_inv    ph2       vss        vss   sg13_lv_nmos w=2u  l=0.13u ng=1   ; fanout 2, two stages match three at fanout 1
+xm2ap      ph2_inv    ph2       vdd        vdd   sg13_lv_pmos w=5u  l=0.13u ng=1
+xm2bn      ph2_t      ph2_inv   vss        vss   sg13_lv_nmos w=4u  l=0.13u ng=1
+xm2bp      ph2_t      ph2_inv   vdd        vdd   sg13_lv_pmos w=10u l=0.13u ng=1
+xm2cn      ph2_c1     ph2       vss        vss   sg13_lv_nmos w=7u  l=0.13u ng=1   ; fanout 1
+xm2cp      ph2_c1     ph2       vdd        vdd   sg13_lv_pmos w=17u l=0.13u ng=2
+xm2dn      ph2_c2     ph2_c1    vss        vss   sg13_lv_nmos w=7u  l=0.13u ng=1
+xm2dp      ph2_c2     ph2_c1    vdd        vdd   sg13_lv_pmos w=17u l=0.13u ng=2
+xm2en      ph2_c      ph2_c2    vss        vss   sg13_lv_nmos w=7u  l=0.13u ng=1
+xm2ep      ph2_c      ph2_c2    vdd        vdd   sg13_lv_pmos w=17u l=0.13u ng=2
+xm2xa      ph2_t      ph2_c     vss        vss   sg13_lv_nmos w=2u  l=0.13u ng=1   ; weak, pulls the crossings together
+xm2xb      ph2_t      ph2_c     vdd        vdd   sg13_lv_pmos w=5u  l=0.13u ng=1
+xm2xc      ph2_c      ph2_t     vss        vss   sg13_lv_nmos w=2u  l=0.13u ng=1
+xm2xd      ph2_c      ph2_t     vdd        vdd   sg13_lv_pmos w=5u  l=0.13u ng=1
 
-* ---------------------------------------------------------------- state detectors
-* Low while both phases are high (plus) or both low (minus).
-xmpna      plus_n     ph1_t     plus_m     vss   sg13_lv_nmos w=12u l=0.13u ng=1   ; stacked, twice the inverter NMOS
-xmpnb      plus_m     ph2_t     vss        vss   sg13_lv_nmos w=12u l=0.13u ng=1
-xmppa      plus_n     ph1_t     vdd        vdd   sg13_lv_pmos w=14u l=0.13u ng=2
-xmppb      plus_n     ph2_t     vdd        vdd   sg13_lv_pmos w=14u l=0.13u ng=2
-xmmna      minus_n    ph1_c     minus_m    vss   sg13_lv_nmos w=12u l=0.13u ng=1
-xmmnb      minus_m    ph2_c     vss        vss   sg13_lv_nmos w=12u l=0.13u ng=1
-xmmpa      minus_n    ph1_c     vdd        vdd   sg13_lv_pmos w=14u l=0.13u ng=2
-xmmpb      minus_n    ph2_c     vdd        vdd   sg13_lv_pmos w=14u l=0.13u ng=2
+* ---------------------------------------------------------------- enable gates
+* All four outputs are NAND gates of the same size, so the true and complement
+* outputs keep the alignment of the splitter. en low holds all four high,
+* which turns both pull-ups on and parks both drains at vdd_pa.
+xmt1p      t1         ph1_c     vdd        vdd   sg13_lv_pmos w=12u l=0.13u ng=1   ; fanout 3 into the chain
+xmt1e      t1         en        vdd        vdd   sg13_lv_pmos w=2u  l=0.13u ng=1   ; static
+xmt1n      t1         ph1_c     t1_m       vss   sg13_lv_nmos w=8u  l=0.13u ng=1
+xmt1s      t1_m       en        vss        vss   sg13_lv_nmos w=16u l=0.13u ng=2   ; static, wide so it adds little
+xmc1p      c1         ph1_t     vdd        vdd   sg13_lv_pmos w=12u l=0.13u ng=1
+xmc1e      c1         en        vdd        vdd   sg13_lv_pmos w=2u  l=0.13u ng=1
+xmc1n      c1         ph1_t     c1_m       vss   sg13_lv_nmos w=8u  l=0.13u ng=1
+xmc1s      c1_m       en        vss        vss   sg13_lv_nmos w=16u l=0.13u ng=2
 
-* ---------------------------------------------------------------- outputs
-* en low parks both drains low: up commands low, down commands high.
-xmuape     up_a_m     en_n      vdd        vdd   sg13_lv_pmos w=54u l=0.13u ng=5   ; static, wide so it adds little to the rise
-xmuaps     up_a       plus_n    up_a_m     vdd   sg13_lv_pmos w=36u l=0.13u ng=4   ; drives one chain input
-xmuans     up_a       plus_n    vss        vss   sg13_lv_nmos w=10u l=0.13u ng=1
-xmuane     up_a       en_n      vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
-xmdbps     dn_b       plus_n    vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
-xmdbpe     dn_b       en        vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
-xmdbns     dn_b       plus_n    dn_b_m     vss   sg13_lv_nmos w=16u l=0.13u ng=2
-xmdbne     dn_b_m     en        vss        vss   sg13_lv_nmos w=24u l=0.13u ng=2   ; static
-
-xmubpe     up_b_m     en_n      vdd        vdd   sg13_lv_pmos w=54u l=0.13u ng=5
-xmubps     up_b       minus_n   up_b_m     vdd   sg13_lv_pmos w=36u l=0.13u ng=4
-xmubns     up_b       minus_n   vss        vss   sg13_lv_nmos w=10u l=0.13u ng=1
-xmubne     up_b       en_n      vss        vss   sg13_lv_nmos w=6u  l=0.13u ng=1
-xmdaps     dn_a       minus_n   vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
-xmdape     dn_a       en        vdd        vdd   sg13_lv_pmos w=18u l=0.13u ng=2
-xmdans     dn_a       minus_n   dn_a_m     vss   sg13_lv_nmos w=16u l=0.13u ng=2
-xmdane     dn_a_m     en        vss        vss   sg13_lv_nmos w=24u l=0.13u ng=2
+xmt2p      t2         ph2_c     vdd        vdd   sg13_lv_pmos w=12u l=0.13u ng=1
+xmt2e      t2         en        vdd        vdd   sg13_lv_pmos w=2u  l=0.13u ng=1
+xmt2n      t2         ph2_c     t2_m       vss   sg13_lv_nmos w=8u  l=0.13u ng=1
+xmt2s      t2_m       en        vss        vss   sg13_lv_nmos w=16u l=0.13u ng=2
+xmc2p      c2         ph2_t     vdd        vdd   sg13_lv_pmos w=12u l=0.13u ng=1
+xmc2e      c2         en        vdd        vdd   sg13_lv_pmos w=2u  l=0.13u ng=1
+xmc2n      c2         ph2_t     c2_m       vss   sg13_lv_nmos w=8u  l=0.13u ng=1
+xmc2s      c2_m       en        vss        vss   sg13_lv_nmos w=16u l=0.13u ng=2
 
 .ends decoder
