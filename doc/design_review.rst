@@ -166,3 +166,48 @@ cases below with small ngspice decks of the stage alone.
      - Gate the keepers from earlier, faster nodes, or size the buffer to
        sink 0.3 mA and show its loop and error at that load.
      - rows midbuf_pm and startup; vmid error printed by startup
+
+3 Findings from a second reading of the plan
+============================================
+
+A second review read the plan and the specification without simulating. Of its
+three cases, two held for the circuit and are fixed, and the third concerns the
+control logic, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S2-1
+     - With vbst at 1.25 VDD, a gate on vbst puts 1.65 V across the off device
+       at ff_cold, above the 1.5 V drain-source limit, and a vbst 50 mV high
+       puts 1.70 V on a gate oxide. No row held the stress, so sign-off could
+       pass an overstressed part.
+     - serious
+     - vbst is regulated to VDD/2 + 0.78 V (1.44 V at 1.32 V), the zero-gate
+       pull-down is cascoded from vdd, and the stress figures of the peak
+       benches are binding rows of this project at every corner.
+     - rows vbst_oxide_bt, vbst_ds_bt, vbst_oxide_dect, vbst_ds_dect,
+       vbst_idle and vbst_load
+   * - S2-2
+     - Settling measured against the last simulated value lets a rail that is
+       still far from its target, or settles to the wrong voltage, pass the
+       start-up row.
+     - serious
+     - Settling is measured to VDD/2 (1%) and to the vbst target (2%), and the
+       start-up figures fail when either rail ends outside its band.
+     - row startup; tests of the start-up figures in ``tests/test_post.py``
+   * - S2-3
+     - txctl waits a fixed 32 clock cycles after mid_en, but vboost is clocked
+       by ph1a, so a radio that starts its phases with en would raise en on
+       an unboosted vbst.
+     - serious
+     - Rule for txctl: every phase must toggle from before tx_req rises until
+       en has fallen, or txctl takes a phases-running input that gates its
+       wait and en. txctl is not built yet.
+     - ``txctl`` row of ``signoff/pending``

@@ -76,8 +76,9 @@ schematic unless a note says otherwise.
   gates were never high together at 2.44 GHz, so the drains floated in the
   zero states. At tt the whole circuit still gave +7.2 dBm, but the
   outphasing law missed by 2.8 dB (row function_tt). The fix retargets vbst
-  so that plain inverters drive the zero gates, and sets break-before-make in
-  the decoder between wide edges instead of sensing it.
+  so that a plain gate on vbst drives each zero switch, and sets
+  break-before-make by the skew of the stage's last gates instead of sensing
+  it (see 2.10 and 2.11).
 
 2.7 Late up switch from sensing through a NAND
   A pull-up that waited for its own drain's pull-down through an inverter
@@ -91,7 +92,56 @@ schematic unless a note says otherwise.
 2.9 Duty distortion in the complement path
   The pass-gate complement of a phase stretched one half of the period at
   ss_hot (228 against 198 ps), which made the plus and minus windows unequal.
-  It is not fixed in the second drive path.
+  The splitter now uses inverters alone, two at fanout 2 for the true phase
+  and three at fanout 1 for the complement, so both delays follow the
+  corner together.
+
+2.10 Decoded windows widened by the decoder's output gates
+  The third drive path decoded the 120 degree windows ahead of the chains
+  and drove each switch through a plain inverter. The decoder's NOR and NAND
+  output gates ended each window 45 ps later than they began it, so every
+  pull-up conducted for 163 degrees and the zero states at the drains shrank
+  to 30 degrees (third harmonic -13.7 dBc at tt, schematic, scratch run).
+  Resizing those gates balanced tt but not the slow corners (2.11).
+
+2.11 Decoded windows lost at ss_hot
+  At ss_hot the 120 degree commands of the third drive path left the decoder
+  100 to 135 ps long with slow edges, and the two-inverter chains did not
+  pass them (chain outputs stuck below 0.5 V, output -21 dBm, scratch run).
+  The fourth drive path sends the four phases (t1, t2 and their complements
+  c1, c2, each of 50% duty) through the chains and decodes them in the
+  stage's last gates: NAND2 for the pull-ups, NOR2 for the pull-downs and a
+  cascoded NAND2 on vbst for each zero switch.
+
+2.12 Zero pair on while a pull-down was still on
+  In the third drive path the zero gate rose one gate delay after its command
+  fell while the pull-down gate fell two delays after it, so the zero pair
+  and a pull-down conducted together for about 30 ps each cycle. The keepers
+  then pulled vmid 50 to 80 mV low. The decoded last gates of 2.11 remove the
+  extra inversion.
+
+2.13 Duty compression at ss_hot
+  From the splitter to the stage each phase passes the enable NAND and two
+  chain inverters, an odd number of inversions. At 1.08 V and 85 C the
+  PMOS is weaker against the NMOS than at tt, so every rising edge lags and
+  t1 is high for about 151 of 410 ps. The plus state shrinks, the zero
+  states widen to about 115 degrees, and ss_hot gives about +2 dBm and
+  -11 dBc third harmonic (scratch run with vbst from a source). It is not
+  fixed. An even number of inversions between splitter and stage is the
+  likely cure.
+
+2.14 Drive current above the limit
+  In the fourth drive path each chain output drives one input of three last
+  gates, about 680 fF, and the whole circuit draws over 60 mA at tt against
+  the 35 mA limit. Halving the last gates and the chains brought the current
+  to 38 mA with vbst from a source, but the windows collapsed (zero state
+  120 degrees, scratch run), so the sizes were kept. It is not fixed.
+
+2.15 Mid-rail buffer starting inside the drive benches
+  mid_en rose 100 ps into the drive benches, so the mid-rail buffer started
+  from its off state during the 6 to 16 ns runs and its PMOS follower pulled
+  vmid about 50 mV low. mid_en is now high from the operating point in those
+  benches, and the startup bench shows the edge.
 
 3 Measurements
 ==============
