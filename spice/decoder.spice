@@ -7,7 +7,8 @@
 * ---------------------------------------------------------------- phase splitters
 * The true phase passes two gates at fanout 2 and the complement three at
 * fanout 1, so both paths are made of plain gates and their delays track over
-* the corners. From here to the stage every phase passes an even number of
+* the corners. No cross-coupled pair joins them, because its small contending
+* devices added branch skew under mismatch. From here to the stage every phase passes an even number of
 * inversions, so a slow PMOS delays both of its edges alike. The first gate of
 * each path is a NAND with en, and en low holds the true phases low and the
 * complements high, which parks the stage in the minus state with its zero
@@ -26,10 +27,6 @@ xm1dn      ph1_c2     ph1_c1    vss        vss   sg13_lv_nmos w=7u  l=0.13u ng=1
 xm1dp      ph1_c2     ph1_c1    vdd        vdd   sg13_lv_pmos w=17u l=0.13u ng=2
 xm1en      c1         ph1_c2    vss        vss   sg13_lv_nmos w=7u  l=0.13u ng=1
 xm1ep      c1         ph1_c2    vdd        vdd   sg13_lv_pmos w=17u l=0.13u ng=2
-xm1xa      t1         c1        vss        vss   sg13_lv_nmos w=2u  l=0.13u ng=1   ; weak, pulls the crossings together
-xm1xb      t1         c1        vdd        vdd   sg13_lv_pmos w=5u  l=0.13u ng=1
-xm1xc      c1         t1        vss        vss   sg13_lv_nmos w=2u  l=0.13u ng=1
-xm1xd      c1         t1        vdd        vdd   sg13_lv_pmos w=5u  l=0.13u ng=1
 
 xm2an      ph2_inv    ph2       a2_m       vss   sg13_lv_nmos w=4u  l=0.13u ng=1   ; fanout 2, two stages match three at fanout 1
 xm2ae      a2_m       en        vss        vss   sg13_lv_nmos w=8u  l=0.13u ng=1   ; static
@@ -45,9 +42,5 @@ xm2dn      ph2_c2     ph2_c1    vss        vss   sg13_lv_nmos w=7u  l=0.13u ng=1
 xm2dp      ph2_c2     ph2_c1    vdd        vdd   sg13_lv_pmos w=17u l=0.13u ng=2
 xm2en      c2         ph2_c2    vss        vss   sg13_lv_nmos w=7u  l=0.13u ng=1
 xm2ep      c2         ph2_c2    vdd        vdd   sg13_lv_pmos w=17u l=0.13u ng=2
-xm2xa      t2         c2        vss        vss   sg13_lv_nmos w=2u  l=0.13u ng=1   ; weak, pulls the crossings together
-xm2xb      t2         c2        vdd        vdd   sg13_lv_pmos w=5u  l=0.13u ng=1
-xm2xc      c2         t2        vss        vss   sg13_lv_nmos w=2u  l=0.13u ng=1
-xm2xd      c2         t2        vdd        vdd   sg13_lv_pmos w=5u  l=0.13u ng=1
 
 .ends decoder
