@@ -4,9 +4,10 @@
 
 * Two flying capacitors take turns, each charged to vdd and then stacked
 * on vdd to top up vbst. The pump state flips once per two clock cycles,
-* and only when the comparator finds 0.4 vbst below vmid, so each flip is
-* one transfer. Both top plates stay between vdd/4 and vbst + 0.3 V
-* because a transfer switch is always on while its bottom plate is high.
+* and only when the comparator finds the level-shifted vbst below vmid, so
+* each flip is one transfer. Both top plates stay between vdd/4 and
+* vbst + 0.3 V because a transfer switch is always on while its bottom
+* plate is high.
 
 * ---------------------------------------------------------------- gates
 .subckt vboost_inv in out vdd vss wn=1u wp=2u ng=1
@@ -223,18 +224,15 @@ xstb     vbst    gb      tb      vbst    sg13_lv_pmos w=160u l=0.13u ng=32 ; mat
 xsca     ta      ha      vdd     ta      sg13_lv_pmos w=100u l=0.13u ng=20 ; 25 ohm recharge
 xscb     tb      hb      vdd     tb      sg13_lv_pmos w=100u l=0.13u ng=20 ; matches xsca
 
-* feedback divider, 0.4 vbst
-* The capacitors repeat the resistor ratio, so the tap follows vbst within
-* a clock cycle. xcd2 makes up for the comparator input and the poly
-* resistor capacitance on the tap.
-xrd1     vbst    dv1     vss  rppd w=0.5u l=115u                       ; 60 kohm unit, 5 uA
-xrd2     dv1     dv2     vss  rppd w=0.5u l=115u                       ; unit
-xrd3     dv2     tap     vss  rppd w=0.5u l=115u                       ; unit
-xrd4     tap     dv4     vss  rppd w=0.5u l=115u                       ; unit
-xrd5     dv4     vss     vss  rppd w=0.5u l=115u                       ; unit
-xcd1     vbst    tap     cap_cmim w=20u l=20u                          ; 0.6 pF
-xcd2     vbst    tap     cap_cmim w=4u  l=4u                           ; 24 fF trim
-xcd3     tap     vss     cap_cmim w=24.5u l=24.5u                      ; 0.9 pF
+* level shift, vbst - 0.78 V
+* The tap sits one PMOS source-gate voltage and one resistor drop below
+* vbst, with the current set by xrlb from the tap (near vmid) to ground.
+* The current scales with VDD and against the rppd corner, which lifts the
+* drop at ff and lowers it at ss, and that cancels the threshold shift of
+* xmls to within 15 mV over the corners. xrls trims the mean to 0.78 V.
+xmls     lsd     lsd     vbst    vbst    sg13_lv_pmos w=8u   l=2u       ; long, 0.67 V Vsg at 15 uA
+xrls     lsd     tap     vss  rppd w=0.5u l=18u                        ; 9.4 kohm, trims the offset
+xrlb     tap     vss     vss  rppd w=0.5u l=80u                        ; 42 kohm, 15 uA at tt
 
 * bleed while above target
 * The pump only adds charge, so vbst above its target (after a vmid
