@@ -27,7 +27,10 @@ set vectors = ( v(rfout) v(xdut.vbst) i(vdd) i(vdd_pa) i(vdd_mid) v(xdut.a1) v(x
 + v(xdut.xb.xstage.za_nm) v(xdut.xb.xstage.za_pg) v(xdut.xb.xstage.za_pm) v(xdut.xb.xstage.za_qg)
 + v(xdut.xb.xstage.zb_fm) v(xdut.xb.xstage.zb_nm) v(xdut.xb.xstage.zb_pg) v(xdut.xb.xstage.zb_pm)
 + v(xdut.xb.xstage.zb_qg) v(xdut.xb.xstage.zmid) v(xdut.xbank.d1) v(xdut.xbank.d2) v(xdut.xbank.g1)
-+ v(xdut.xbank.g2) )
++ v(xdut.xbank.g2)
++ v(xdut.xboost.ta) v(xdut.xboost.tb) v(xdut.xboost.ga) v(xdut.xboost.gb) v(xdut.xboost.ea)
++ v(xdut.xboost.eb) v(xdut.xboost.ha) v(xdut.xboost.hb) v(xdut.xboost.hpa) v(xdut.xboost.hpb)
++ v(xdut.xboost.hca) v(xdut.xboost.hcb) v(xdut.xboost.lsd) v(xdut.xboost.blr) v(xdut.xboost.blc) )
 save $vectors
 run
 wrdata peak.dat $vectors

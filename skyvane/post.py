@@ -66,7 +66,26 @@ BANK_DEVICES = [
     ("xdut.xbank.d1", "xdut.xbank.g1", "0", "0"),
     ("xdut.xbank.d2", "xdut.xbank.g2", "0", "0"),
 ]
-VBOOST_DEVICES = []
+# vboost devices that see vbst, in bench spelling
+VBOOST_DEVICES = [
+    ("xdut.xboost.ta", "xdut.xboost.ga", "xdut.vbst", "xdut.vbst"),
+    ("xdut.xboost.tb", "xdut.xboost.gb", "xdut.vbst", "xdut.vbst"),
+    ("xdut.xboost.ta", "xdut.xboost.ha", "vdd", "xdut.xboost.ta"),
+    ("xdut.xboost.tb", "xdut.xboost.hb", "vdd", "xdut.xboost.tb"),
+    ("xdut.xboost.ga", "xdut.xboost.gb", "xdut.vbst", "xdut.vbst"),
+    ("xdut.xboost.gb", "xdut.xboost.ga", "xdut.vbst", "xdut.vbst"),
+    ("xdut.xboost.ea", "xdut.xboost.eb", "xdut.vbst", "xdut.vbst"),
+    ("xdut.xboost.eb", "xdut.xboost.ea", "xdut.vbst", "xdut.vbst"),
+    ("xdut.xboost.hpa", "xdut.xboost.ea", "xdut.vbst", "xdut.vbst"),
+    ("xdut.xboost.hpb", "xdut.xboost.eb", "xdut.vbst", "xdut.vbst"),
+    ("xdut.xboost.ha", "xdut.vmid", "xdut.xboost.hpa", "xdut.vbst"),
+    ("xdut.xboost.hb", "xdut.vmid", "xdut.xboost.hpb", "xdut.vbst"),
+    ("xdut.xboost.ha", "vdd", "xdut.xboost.hca", "0"),
+    ("xdut.xboost.hb", "vdd", "xdut.xboost.hcb", "0"),
+    ("xdut.xboost.lsd", "xdut.xboost.lsd", "xdut.vbst", "xdut.vbst"),
+    ("xdut.xboost.blr", "vdd", "xdut.xboost.blc", "0"),
+    ("vdd", "vdd", "xdut.vbst", "0"),
+]
 
 
 def vbst_target(vdd):
