@@ -11,7 +11,7 @@ midbuf_loop: mid-rail buffer loop gain broken at its output
 * ---------------------------------------------------------------- supplies
 vdd      vdd      0        {vdd}
 vmidsup  vdd_mid  0        {vdd}
-vbst     vbst     0        {1.25*vdd}
+vbst     vbst     0        {vdd/2+0.78}
 
 * ---------------------------------------------------------------- loop under test
 xcore    vdd      drive    vmid     vdd_mid  0        midbuf_core

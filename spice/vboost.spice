@@ -164,15 +164,15 @@ xpsi     pclk    phb     vdd vss vboost_inv wn=16u wp=32u ng=4
 * The last driver falls slower than it rises, so one transfer switch is
 * off before the other turns on.
 xga1     pha     ga1     vdd vss vboost_inv wn=4u  wp=8u
-xga2     ga1     ga2     vdd vss vboost_inv wn=12u wp=12u ng=3
-xga3     ga2     gad     vdd vss vboost_inv wn=16u wp=96u ng=12
+xga2     ga1     ga2     vdd vss vboost_inv wn=16u wp=16u ng=4
+xga3     ga2     gad     vdd vss vboost_inv wn=24u wp=144u ng=18
 xgb1     phb     gb1     vdd vss vboost_inv wn=4u  wp=8u
-xgb2     gb1     gb2     vdd vss vboost_inv wn=12u wp=12u ng=3
-xgb3     gb2     gbd     vdd vss vboost_inv wn=16u wp=96u ng=12
-xcga     ga      gad     cap_cmim w=40u l=40u                          ; 2.4 pF, 0.85 of the swing
-xcgb     gb      gbd     cap_cmim w=40u l=40u                          ; matches xcga
-xlta     ga      gb      vbst    vbst    sg13_lv_pmos w=8u   l=0.13u ng=2 ; restores the high level
-xltb     gb      ga      vbst    vbst    sg13_lv_pmos w=8u   l=0.13u ng=2 ; matches xlta
+xgb2     gb1     gb2     vdd vss vboost_inv wn=16u wp=16u ng=4
+xgb3     gb2     gbd     vdd vss vboost_inv wn=24u wp=144u ng=18
+xcga     ga      gad     cap_cmim w=49u l=49u                          ; 3.6 pF, 0.85 of the swing
+xcgb     gb      gbd     cap_cmim w=49u l=49u                          ; matches xcga
+xlta     ga      gb      vbst    vbst    sg13_lv_pmos w=12u  l=0.13u ng=3 ; restores the high level
+xltb     gb      ga      vbst    vbst    sg13_lv_pmos w=12u  l=0.13u ng=3 ; matches xlta
 
 * bottom-plate drivers
 * Six stages put the plate edges after the transfer-switch gates, and
@@ -180,15 +180,15 @@ xltb     gb      ga      vbst    vbst    sg13_lv_pmos w=8u   l=0.13u ng=2 ; matc
 xba1     pha     ba1     vdd vss vboost_inv wn=2u   wp=4u
 xba2     ba1     ba2     vdd vss vboost_inv wn=2u   wp=4u
 xba3     ba2     ba3     vdd vss vboost_inv wn=4u   wp=8u
-xba4     ba3     ba4     vdd vss vboost_inv wn=12u  wp=24u  ng=3
-xba5     ba4     ba5     vdd vss vboost_inv wn=24u  wp=64u  ng=8
-xba6     ba5     ba      vdd vss vboost_inv wn=80u  wp=160u ng=20
+xba4     ba3     ba4     vdd vss vboost_inv wn=18u  wp=36u  ng=4
+xba5     ba4     ba5     vdd vss vboost_inv wn=36u  wp=96u  ng=12
+xba6     ba5     ba      vdd vss vboost_inv wn=120u wp=240u ng=30
 xbb1     phb     bb1     vdd vss vboost_inv wn=2u   wp=4u
 xbb2     bb1     bb2     vdd vss vboost_inv wn=2u   wp=4u
 xbb3     bb2     bb3     vdd vss vboost_inv wn=4u   wp=8u
-xbb4     bb3     bb4     vdd vss vboost_inv wn=12u  wp=24u  ng=3
-xbb5     bb4     bb5     vdd vss vboost_inv wn=24u  wp=64u  ng=8
-xbb6     bb5     bb      vdd vss vboost_inv wn=80u  wp=160u ng=20
+xbb4     bb3     bb4     vdd vss vboost_inv wn=18u  wp=36u  ng=4
+xbb5     bb4     bb5     vdd vss vboost_inv wn=36u  wp=96u  ng=12
+xbb6     bb5     bb      vdd vss vboost_inv wn=120u wp=240u ng=30
 xbab     ba      bab     vdd vss vboost_inv wn=4u   wp=8u
 xbbb     bb      bbb     vdd vss vboost_inv wn=4u   wp=8u
 
@@ -197,32 +197,32 @@ xbbb     bb      bbb     vdd vss vboost_inv wn=4u   wp=8u
 * gate is never at ground while the top plate is above vdd. It turns off
 * from the undelayed phase, ahead of the transfer switch and the plate.
 * The cascodes on vmid keep every drain-source voltage under vbst - vmid.
-xea      pha     ead     vdd vss vboost_inv wn=8u  wp=16u ng=2
-xeb      phb     ebd     vdd vss vboost_inv wn=8u  wp=16u ng=2
-xcea     ea      ead     cap_cmim w=18u l=18u                          ; 0.5 pF
-xceb     eb      ebd     cap_cmim w=18u l=18u                          ; matches xcea
-xlea     ea      eb      vbst    vbst    sg13_lv_pmos w=2u   l=0.13u    ; restores the high level
-xleb     eb      ea      vbst    vbst    sg13_lv_pmos w=2u   l=0.13u    ; matches xlea
-xhpa     hpa     ea      vbst    vbst    sg13_lv_pmos w=48u  l=0.13u ng=8 ; lifts the xsca gate ahead of the plate
-xhqa     ha      vmid    hpa     vbst    sg13_lv_pmos w=48u  l=0.13u ng=8 ; cascode, same size
-xhca     ha      vdd     hca     vss     sg13_lv_nmos w=24u  l=0.13u ng=4 ; cascode
-xhda     hca     bab     hda     vss     sg13_lv_nmos w=24u  l=0.13u ng=4 ; plate-low interlock
-xhea     hda     phb     vss     vss     sg13_lv_nmos w=24u  l=0.13u ng=4 ; phase
-xhpb     hpb     eb      vbst    vbst    sg13_lv_pmos w=48u  l=0.13u ng=8 ; matches xhpa
-xhqb     hb      vmid    hpb     vbst    sg13_lv_pmos w=48u  l=0.13u ng=8 ; matches xhqa
-xhcb     hb      vdd     hcb     vss     sg13_lv_nmos w=24u  l=0.13u ng=4 ; matches xhca
-xhdb     hcb     bbb     hdb     vss     sg13_lv_nmos w=24u  l=0.13u ng=4 ; matches xhda
-xheb     hdb     pha     vss     vss     sg13_lv_nmos w=24u  l=0.13u ng=4 ; matches xhea
+xea      pha     ead     vdd vss vboost_inv wn=12u wp=24u ng=3
+xeb      phb     ebd     vdd vss vboost_inv wn=12u wp=24u ng=3
+xcea     ea      ead     cap_cmim w=22u l=22u                          ; 0.73 pF
+xceb     eb      ebd     cap_cmim w=22u l=22u                          ; matches xcea
+xlea     ea      eb      vbst    vbst    sg13_lv_pmos w=3u   l=0.13u    ; restores the high level
+xleb     eb      ea      vbst    vbst    sg13_lv_pmos w=3u   l=0.13u    ; matches xlea
+xhpa     hpa     ea      vbst    vbst    sg13_lv_pmos w=72u  l=0.13u ng=12 ; lifts the xsca gate ahead of the plate
+xhqa     ha      vmid    hpa     vbst    sg13_lv_pmos w=72u  l=0.13u ng=12 ; cascode, same size
+xhca     ha      vdd     hca     vss     sg13_lv_nmos w=36u  l=0.13u ng=6 ; cascode
+xhda     hca     bab     hda     vss     sg13_lv_nmos w=36u  l=0.13u ng=6 ; plate-low interlock
+xhea     hda     phb     vss     vss     sg13_lv_nmos w=36u  l=0.13u ng=6 ; phase
+xhpb     hpb     eb      vbst    vbst    sg13_lv_pmos w=72u  l=0.13u ng=12 ; matches xhpa
+xhqb     hb      vmid    hpb     vbst    sg13_lv_pmos w=72u  l=0.13u ng=12 ; matches xhqa
+xhcb     hb      vdd     hcb     vss     sg13_lv_nmos w=36u  l=0.13u ng=6 ; matches xhca
+xhdb     hcb     bbb     hdb     vss     sg13_lv_nmos w=36u  l=0.13u ng=6 ; matches xhda
+xheb     hdb     pha     vss     vss     sg13_lv_nmos w=36u  l=0.13u ng=6 ; matches xhea
 
 * flying capacitors and switches
 * The charge-switch wells follow the top plates, which forward-biases
 * them while the plate is below vdd and speeds the recharge at ss_hot.
-xcfa     ta      ba      cap_cmim w=61u l=61u                          ; 5.6 pF, 4 mA at ss_hot
-xcfb     tb      bb      cap_cmim w=61u l=61u                          ; matches xcfa
-xsta     vbst    ga      ta      vbst    sg13_lv_pmos w=160u l=0.13u ng=32 ; 15 ohm transfer
-xstb     vbst    gb      tb      vbst    sg13_lv_pmos w=160u l=0.13u ng=32 ; matches xsta
-xsca     ta      ha      vdd     ta      sg13_lv_pmos w=100u l=0.13u ng=20 ; 25 ohm recharge
-xscb     tb      hb      vdd     tb      sg13_lv_pmos w=100u l=0.13u ng=20 ; matches xsca
+xcfa     ta      ba      cap_cmim w=75u l=75u                          ; 8.4 pF, 6 mA at ss_hot
+xcfb     tb      bb      cap_cmim w=75u l=75u                          ; matches xcfa
+xsta     vbst    ga      ta      vbst    sg13_lv_pmos w=240u l=0.13u ng=48 ; 10 ohm transfer
+xstb     vbst    gb      tb      vbst    sg13_lv_pmos w=240u l=0.13u ng=48 ; matches xsta
+xsca     ta      ha      vdd     ta      sg13_lv_pmos w=150u l=0.13u ng=30 ; 17 ohm recharge
+xscb     tb      hb      vdd     tb      sg13_lv_pmos w=150u l=0.13u ng=30 ; matches xsca
 
 * level shift, vbst - 0.78 V
 * The tap sits one PMOS source-gate voltage and one resistor drop below
@@ -230,9 +230,13 @@ xscb     tb      hb      vdd     tb      sg13_lv_pmos w=100u l=0.13u ng=20 ; mat
 * The current scales with VDD and against the rppd corner, which lifts the
 * drop at ff and lowers it at ss, and that cancels the threshold shift of
 * xmls to within 15 mV over the corners. xrls trims the mean to 0.78 V.
+* The capacitors repeat the small-signal ratio of the shift, so the tap
+* follows vbst at once and holds still against the preamplifier kickback.
 xmls     lsd     lsd     vbst    vbst    sg13_lv_pmos w=8u   l=2u       ; long, 0.67 V Vsg at 15 uA
 xrls     lsd     tap     vss  rppd w=0.5u l=18u                        ; 9.4 kohm, trims the offset
 xrlb     tap     vss     vss  rppd w=0.5u l=80u                        ; 42 kohm, 15 uA at tt
+xcls     vbst    tap     cap_cmim w=26.8u l=26.8u                      ; 1.08 pF
+xclb     tap     vss     cap_cmim w=16.3u l=16.3u                      ; 0.4 pF, 0.71 ratio with xcls
 
 * bleed while above target
 * The pump only adds charge, so vbst above its target (after a vmid
@@ -245,7 +249,7 @@ xbls     blc     blen    vss     vss     sg13_lv_nmos w=2u   l=0.13u    ; switch
 
 * precharge and reservoir
 xmpre    vdd     vdd     vbst    vss     sg13_lv_nmos w=2u   l=0.13u    ; vbst near vdd - Vth before start
-xcres1   vbst    vss     cap_cmim w=182.6u l=182.6u                    ; 50 pF each, 400 pF in all
+xcres1   vbst    vss     cap_cmim w=182.6u l=182.6u                    ; 50 pF each, 600 pF in all
 xcres2   vbst    vss     cap_cmim w=182.6u l=182.6u
 xcres3   vbst    vss     cap_cmim w=182.6u l=182.6u
 xcres4   vbst    vss     cap_cmim w=182.6u l=182.6u
@@ -253,12 +257,16 @@ xcres5   vbst    vss     cap_cmim w=182.6u l=182.6u
 xcres6   vbst    vss     cap_cmim w=182.6u l=182.6u
 xcres7   vbst    vss     cap_cmim w=182.6u l=182.6u
 xcres8   vbst    vss     cap_cmim w=182.6u l=182.6u
+xcres9   vbst    vss     cap_cmim w=182.6u l=182.6u
+xcres10  vbst    vss     cap_cmim w=182.6u l=182.6u
+xcres11  vbst    vss     cap_cmim w=182.6u l=182.6u
+xcres12  vbst    vss     cap_cmim w=182.6u l=182.6u
 
 * wire estimates
-cwta     ta      vss     40f
-cwtb     tb      vss     40f
-cwba     ba      vss     40f
-cwbb     bb      vss     40f
+cwta     ta      vss     60f
+cwtb     tb      vss     60f
+cwba     ba      vss     60f
+cwbb     bb      vss     60f
 cwga     ga      vss     15f
 cwgb     gb      vss     15f
 cwha     ha      vss     15f
