@@ -27,9 +27,9 @@ xbst     clk      mid_en   vbst     vmid     vdd      0        vboost
 * at ss_hot) and keeps the run inside the bench time limit at ff_cold.
 .control
 save v(mid_en) v(vmid) v(vbst)
-tran 50p 500n
-meas tran vmid_end_v avg v(vmid) from=450n to=500n
-meas tran vbst_end_v avg v(vbst) from=450n to=500n
+tran 50p 400n
+meas tran vmid_end_v avg v(vmid) from=350n to=400n
+meas tran vbst_end_v avg v(vbst) from=350n to=400n
 meas tran vbst_peak_v max v(vbst)
 set wr_singlescale
 set wr_vecnames

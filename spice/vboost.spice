@@ -56,6 +56,9 @@ xr2      vdd     outp    vss  rppd w=1u l=19u                          ; matches
 .ends vboost_pre
 
 * StrongARM latch, evaluates while clk is high, outputs high in reset
+* The divided clock leaves only about 0.22 ns of reset in each 0.82 ns
+* period, so the reset devices must clear a decision within it. Half-size
+* reset devices left 10 to 25 mV of hysteresis.
 .subckt vboost_cmp clk inp inn outp outn vdd vss
 xmtail   s       clk     vss     vss     sg13_lv_nmos w=16u  l=0.13u ng=4 ; never limits the pair
 xmin1    d1      inp     s       vss     sg13_lv_nmos w=8u   l=0.13u ng=2 ; sized against kickback into xpre
@@ -64,12 +67,12 @@ xmx1     outn    outp    d1      vss     sg13_lv_nmos w=8u   l=0.13u ng=2 ; rege
 xmx2     outp    outn    d2      vss     sg13_lv_nmos w=8u   l=0.13u ng=2 ; matches xmx1
 xmy1     outn    outp    vdd     vdd     sg13_lv_pmos w=4u   l=0.13u    ; regeneration
 xmy2     outp    outn    vdd     vdd     sg13_lv_pmos w=4u   l=0.13u    ; matches xmy1
-xmr1     outn    clk     vdd     vdd     sg13_lv_pmos w=2u   l=0.13u    ; reset
-xmr2     outp    clk     vdd     vdd     sg13_lv_pmos w=2u   l=0.13u    ; reset
-xmr3     d1      clk     vdd     vdd     sg13_lv_pmos w=1u   l=0.13u    ; clears the last decision
-xmr4     d2      clk     vdd     vdd     sg13_lv_pmos w=1u   l=0.13u    ; clears the last decision
-xmq1     d1      clk     d2      vdd     sg13_lv_pmos w=2u   l=0.13u    ; equalizes, no memory at ss_cold
-xmq2     outn    clk     outp    vdd     sg13_lv_pmos w=2u   l=0.13u    ; equalizes
+xmr1     outn    clk     vdd     vdd     sg13_lv_pmos w=4u   l=0.13u    ; reset within 0.2 ns
+xmr2     outp    clk     vdd     vdd     sg13_lv_pmos w=4u   l=0.13u    ; matches xmr1
+xmr3     d1      clk     vdd     vdd     sg13_lv_pmos w=2u   l=0.13u    ; clears the last decision
+xmr4     d2      clk     vdd     vdd     sg13_lv_pmos w=2u   l=0.13u    ; clears the last decision
+xmq1     d1      clk     d2      vdd     sg13_lv_pmos w=4u   l=0.13u    ; equalizes, no memory at ss_cold
+xmq2     outn    clk     outp    vdd     sg13_lv_pmos w=4u   l=0.13u    ; equalizes
 .ends vboost_cmp
 
 * ---------------------------------------------------------------- flip-flops
@@ -229,11 +232,12 @@ xscb     tb      hb      vdd     tb      sg13_lv_pmos w=150u l=0.13u ng=30 ; mat
 * vbst, with the current set by xrlb from the tap (near vmid) to ground.
 * The current scales with VDD and against the rppd corner, which lifts the
 * drop at ff and lowers it at ss, and that cancels the threshold shift of
-* xmls to within 15 mV over the corners. xrls trims the mean to 0.78 V.
+* xmls to within 15 mV over the corners. xrls puts the pump threshold
+* about 10 mV under the target, because each burst overshoots upward.
 * The capacitors repeat the small-signal ratio of the shift, so the tap
 * follows vbst at once and holds still against the preamplifier kickback.
-xmls     lsd     lsd     vbst    vbst    sg13_lv_pmos w=8u   l=2u       ; long, 0.67 V Vsg at 15 uA
-xrls     lsd     tap     vss  rppd w=0.5u l=18u                        ; 9.4 kohm, trims the offset
+xmls     lsd     lsd     vbst    vbst    sg13_lv_pmos w=8u   l=2u       ; long, 0.65 V Vsg at 15 uA
+xrls     lsd     tap     vss  rppd w=0.5u l=16.6u                      ; 8.7 kohm, sets the threshold
 xrlb     tap     vss     vss  rppd w=0.5u l=80u                        ; 42 kohm, 15 uA at tt
 xcls     vbst    tap     cap_cmim w=26.8u l=26.8u                      ; 1.08 pF
 xclb     tap     vss     cap_cmim w=16.3u l=16.3u                      ; 0.4 pF, 0.71 ratio with xcls
@@ -248,8 +252,10 @@ xblc     blr     vdd     blc     vss     sg13_lv_nmos w=2u   l=0.13u    ; cascod
 xbls     blc     blen    vss     vss     sg13_lv_nmos w=2u   l=0.13u    ; switch
 
 * precharge and reservoir
+* Two to four transfers land before the comparator sees the first, so the
+* reservoir is sized to keep such a burst near 30 mV.
 xmpre    vdd     vdd     vbst    vss     sg13_lv_nmos w=2u   l=0.13u    ; vbst near vdd - Vth before start
-xcres1   vbst    vss     cap_cmim w=182.6u l=182.6u                    ; 50 pF each, 600 pF in all
+xcres1   vbst    vss     cap_cmim w=182.6u l=182.6u                    ; 50 pF each, 800 pF in all
 xcres2   vbst    vss     cap_cmim w=182.6u l=182.6u
 xcres3   vbst    vss     cap_cmim w=182.6u l=182.6u
 xcres4   vbst    vss     cap_cmim w=182.6u l=182.6u
@@ -261,6 +267,10 @@ xcres9   vbst    vss     cap_cmim w=182.6u l=182.6u
 xcres10  vbst    vss     cap_cmim w=182.6u l=182.6u
 xcres11  vbst    vss     cap_cmim w=182.6u l=182.6u
 xcres12  vbst    vss     cap_cmim w=182.6u l=182.6u
+xcres13  vbst    vss     cap_cmim w=182.6u l=182.6u
+xcres14  vbst    vss     cap_cmim w=182.6u l=182.6u
+xcres15  vbst    vss     cap_cmim w=182.6u l=182.6u
+xcres16  vbst    vss     cap_cmim w=182.6u l=182.6u
 
 * wire estimates
 cwta     ta      vss     60f
