@@ -18,17 +18,17 @@ xcore    vdd      drive    vmid     vdd_mid  0        midbuf_core
 vprobe   vmid     drive    dc 0 ac 1
 iprobe   0        drive    dc 0 ac 0
 
-* stages held in the zero state, keepers tied to vmid
-xsta     0 0 0 0 vdd      outa_a   outb_a   vmid     vbst     vdd      vdd      0        stage
-xstb     0 0 0 0 vdd      outa_b   outb_b   vmid     vbst     vdd      vdd      0        stage
+* stages held in the zero state (every command low), keepers tied to vmid
+xsta     0 0 0 0 outa_a   outb_a   vmid     vbst     vdd      vdd      0        stage
+xstb     0 0 0 0 outa_b   outb_b   vmid     vbst     vdd      vdd      0        stage
 
 * ---------------------------------------------------------------- closed loop
 * The complete cell under the same load gives the closed-loop offset. It
 * is also what brings midbuf_core into the netlist, because sign-off adds
 * only the cells that a deck instantiates by name.
 xbuf     vdd      vmid_cl  vdd_mid  0        midbuf
-xstc     0 0 0 0 vdd      outa_c   outb_c   vmid_cl  vbst     vdd      vdd      0        stage
-xstd     0 0 0 0 vdd      outa_d   outb_d   vmid_cl  vbst     vdd      vdd      0        stage
+xstc     0 0 0 0 outa_c   outb_c   vmid_cl  vbst     vdd      vdd      0        stage
+xstd     0 0 0 0 outa_d   outb_d   vmid_cl  vbst     vdd      vdd      0        stage
 
 .control
 op

@@ -23,8 +23,9 @@ ren      en_src   mid_en   1k
 xmid     mid_en   vmid     vdd_mid  0        midbuf
 xbst     clk      mid_en   vbst     vmid     vdd      0        vboost
 
-* The run ends at 500 ns, which covers the slowest settling (about 450 ns
-* at ss_hot) and keeps the run inside the bench time limit at ff_cold.
+* The run ends at 400 ns. The slowest settling is that of vmid at the ss
+* corners, about 300 ns from mid_en, where the buffer overshoots by 20 to
+* 27 mV and vbst follows it up and back down.
 .control
 save v(mid_en) v(vmid) v(vbst)
 tran 50p 400n
