@@ -148,3 +148,42 @@ schematic unless a note says otherwise.
   With a 200 pF reservoir vbst sat 44 mV high when unloaded, because the pump
   can only add charge. The reservoir grew to 400 pF and a 150 uA bleed,
   enabled by the same decision, takes charge away.
+
+4.8 Tap moved by the comparator kickback
+  The first level shift for the VDD/2 + 0.78 V target left the tap at about
+  11 kohm with only the preamplifier input on it. The latch kickback moved
+  the tap by up to 30 mV at the sampling instant, and under the zero-gate
+  load at ss_hot the pump started only 64 mV under the target. Capacitors
+  from vbst to the tap and from the tap to ground, in the small-signal ratio
+  of the shift, hold it now.
+
+4.9 Pump weaker than the zero-gate load
+  With 5.6 pF flying capacitors the pump delivered 4.9 mA at ss_hot with
+  vbst at 1.21 V, against 5.8 mA drawn by the four zero-gate inverters, and
+  vbst fell 140 mV in 40 ns. The flying capacitors, their switches and the
+  last drivers were scaled by 1.5. The reservoir grew to 800 pF, because a
+  burst of two to four of the larger transfers lands before the comparator
+  sees the first.
+
+4.10 Latch memory from a short reset phase
+  The divided clock keeps the comparator in evaluation for 0.60 ns of each
+  0.82 ns period at ss_hot, which leaves 0.22 ns for reset. The latch kept
+  part of its last decision, so the pump started 27 mV (at the tap) under
+  vmid and stopped 19 mV over it, and vbst jumped 55 mV in one burst during
+  start-up. The comparator alone, with an ideal clock, showed 1.5 mV.
+  Reset and equalizing devices of twice the width bring the hysteresis
+  under 2 mV at every corner.
+
+4.11 Start-up run over its time budget
+  The start-up bench needs about 8.7 CPU minutes for its 400 ns at the ss
+  corners, against about 6. vmid alone, with the buffer driving only its
+  reservoir, settles within 1% 290 to 320 ns after mid_en at ss_cold and
+  ss_hot, because it overshoots by 20 to 27 mV, so the run cannot be made
+  shorter. Not fixed.
+
+4.12 Pump input current near three times its output
+  Under the zero-gate load the pump draws 2.9 to 3.2 times its output
+  current from vdd, against the ideal 2 of a doubler. About 1 mA goes to
+  the clock, divider and comparator whether or not the pump runs, and the
+  plate and switch-gate drivers add about 30% to the charge drawn through
+  the flying capacitors. Not fixed.

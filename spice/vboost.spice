@@ -165,11 +165,14 @@ xpsi     pclk    phb     vdd vss vboost_inv wn=16u wp=32u ng=4
 
 * transfer-switch gates, coupled from vdd and clamped to vbst
 * The last driver falls slower than it rises, so one transfer switch is
-* off before the other turns on.
-xga1     pha     ga1     vdd vss vboost_inv wn=4u  wp=8u
+* off before the other turns on. Both drivers are held high while mid_en is
+* low, so the first edge after enable takes a gate down from vbst. Without
+* this the operating point leaves both gates at vbst, and the first rising
+* driver kicks one of them to vbst + 1 V, over the oxide limit.
+xga1     pha     mid_en  ga1     vdd vss vboost_nand2
 xga2     ga1     ga2     vdd vss vboost_inv wn=16u wp=16u ng=4
 xga3     ga2     gad     vdd vss vboost_inv wn=24u wp=144u ng=18
-xgb1     phb     gb1     vdd vss vboost_inv wn=4u  wp=8u
+xgb1     phb     mid_en  gb1     vdd vss vboost_nand2
 xgb2     gb1     gb2     vdd vss vboost_inv wn=16u wp=16u ng=4
 xgb3     gb2     gbd     vdd vss vboost_inv wn=24u wp=144u ng=18
 xcga     ga      gad     cap_cmim w=49u l=49u                          ; 3.6 pF, 0.85 of the swing
