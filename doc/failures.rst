@@ -175,15 +175,25 @@ schematic unless a note says otherwise.
   under 2 mV at every corner.
 
 4.11 Start-up run over its time budget
-  The start-up bench needs about 8.7 CPU minutes for its 400 ns at the ss
-  corners, against about 6. vmid alone, with the buffer driving only its
-  reservoir, settles within 1% 290 to 320 ns after mid_en at ss_cold and
-  ss_hot, because it overshoots by 20 to 27 mV, so the run cannot be made
-  shorter. Not fixed.
+  The start-up bench needs 8.7 CPU minutes for its 400 ns at the ss corners,
+  11 at tt and 12 at ff_cold, against about 6. vmid alone, with the buffer
+  driving only its reservoir, settles within 1% 290 to 320 ns after mid_en
+  at ss_cold and ss_hot, because it overshoots by 20 to 27 mV, so the run
+  cannot be made shorter. Not fixed.
 
 4.12 Pump input current near three times its output
-  Under the zero-gate load the pump draws 2.9 to 3.2 times its output
-  current from vdd, against the ideal 2 of a doubler. About 1 mA goes to
-  the clock, divider and comparator whether or not the pump runs, and the
-  plate and switch-gate drivers add about 30% to the charge drawn through
-  the flying capacitors. Not fixed.
+  Under the zero-gate load the pump draws 2.8 to 2.9 times its output
+  current from vdd, against 2 for an ideal doubler. The bottom-plate
+  drivers draw 22 to 31% more than the charge switches, the switch-gate
+  drivers take about 1 mA, and the clock, divider and comparator take
+  about 1.4 mA whether or not the pump runs. Not fixed.
+
+4.13 Transfer-switch gate kicked above vbst at the first transfer
+  The operating point leaves both coupled transfer-switch gates at vbst,
+  because nothing pulls either one down while the pump is stopped. The
+  first rising driver after mid_en then lifted its gate to 2.35 V, and the
+  transfer switch saw 1.94 V of gate oxide stress at tt until the latch
+  restored it about 1 ns later. Both drivers are now held high while
+  mid_en is low, so the first edge takes a gate down from vbst, and the
+  worst oxide stress on the transfer switches is 1.37 V at tt and 1.49 V
+  at ff_cold.
