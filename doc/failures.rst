@@ -172,7 +172,7 @@ schematic unless a note says otherwise.
   vmid and stopped 19 mV over it, and vbst jumped 55 mV in one burst during
   start-up. The comparator alone, with an ideal clock, showed 1.5 mV.
   Reset and equalizing devices of twice the width bring the hysteresis
-  under 2 mV at every corner.
+  under 2 mV at ss_hot, ss_cold and ff_cold.
 
 4.11 Start-up run over its time budget
   The start-up bench needs 8.7 CPU minutes for its 400 ns at the ss corners,
