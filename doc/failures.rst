@@ -175,8 +175,8 @@ schematic unless a note says otherwise.
   under 2 mV at ss_hot, ss_cold and ff_cold.
 
 4.11 Start-up run over its time budget
-  The start-up bench needs 8.7 CPU minutes for its 400 ns at the ss corners,
-  11 at tt and 12 at ff_cold, against about 6. vmid alone, with the buffer
+  The start-up bench needs about 8 CPU minutes for its 400 ns at tt and at
+  the ss corners, and 12.6 at ff_cold, against about 6. vmid alone, with the buffer
   driving only its reservoir, settles within 1% 290 to 320 ns after mid_en
   at ss_cold and ss_hot, because it overshoots by 20 to 27 mV, so the run
   cannot be made shorter. Not fixed.
