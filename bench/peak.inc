@@ -23,7 +23,10 @@ set vectors = ( v(rfout) v(xdut.vbst) i(vdd) i(vdd_pa) i(vdd_mid) v(xdut.a1) v(x
 + v(xdut.xa.xstage.zb_m2) v(xdut.xa.xstage.zmid) v(xdut.xb.c1) v(xdut.xb.c2) v(xdut.xb.t1)
 + v(xdut.xb.t2) v(xdut.xb.xstage.kmid_a) v(xdut.xb.xstage.kmid_b) v(xdut.xb.xstage.za_m1)
 + v(xdut.xb.xstage.za_m2) v(xdut.xb.xstage.zb_m1) v(xdut.xb.xstage.zb_m2) v(xdut.xb.xstage.zmid)
-+ v(xdut.xbank.d1) v(xdut.xbank.d2) v(xdut.xbank.g1) v(xdut.xbank.g2) )
++ v(xdut.xbank.d1) v(xdut.xbank.d2) v(xdut.xbank.g1) v(xdut.xbank.g2) v(xdut.xboost.blc)
++ v(xdut.xboost.blr) v(xdut.xboost.ea) v(xdut.xboost.eb) v(xdut.xboost.ga) v(xdut.xboost.gb)
++ v(xdut.xboost.ha) v(xdut.xboost.hb) v(xdut.xboost.hca) v(xdut.xboost.hcb) v(xdut.xboost.hpa)
++ v(xdut.xboost.hpb) v(xdut.xboost.lsd) v(xdut.xboost.ta) v(xdut.xboost.tb) )
 save $vectors
 run
 wrdata peak.dat $vectors

@@ -4,9 +4,10 @@
 
 * Two flying capacitors take turns, each charged to vdd and then stacked
 * on vdd to top up vbst. The pump state flips once per two clock cycles,
-* and only when the comparator finds 0.4 vbst below vmid, so each flip is
-* one transfer. Both top plates stay between vdd/4 and vbst + 0.3 V
-* because a transfer switch is always on while its bottom plate is high.
+* and only when the comparator finds the level-shifted vbst below vmid, so
+* each flip is one transfer. Both top plates stay between vdd/4 and
+* vbst + 0.3 V because a transfer switch is always on while its bottom
+* plate is high.
 
 * ---------------------------------------------------------------- gates
 .subckt vboost_inv in out vdd vss wn=1u wp=2u ng=1
@@ -55,6 +56,9 @@ xr2      vdd     outp    vss  rppd w=1u l=19u                          ; matches
 .ends vboost_pre
 
 * StrongARM latch, evaluates while clk is high, outputs high in reset
+* The divided clock leaves only about 0.22 ns of reset in each 0.82 ns
+* period, so the reset devices must clear a decision within it. Half-size
+* reset devices left 10 to 25 mV of hysteresis.
 .subckt vboost_cmp clk inp inn outp outn vdd vss
 xmtail   s       clk     vss     vss     sg13_lv_nmos w=16u  l=0.13u ng=4 ; never limits the pair
 xmin1    d1      inp     s       vss     sg13_lv_nmos w=8u   l=0.13u ng=2 ; sized against kickback into xpre
@@ -63,12 +67,12 @@ xmx1     outn    outp    d1      vss     sg13_lv_nmos w=8u   l=0.13u ng=2 ; rege
 xmx2     outp    outn    d2      vss     sg13_lv_nmos w=8u   l=0.13u ng=2 ; matches xmx1
 xmy1     outn    outp    vdd     vdd     sg13_lv_pmos w=4u   l=0.13u    ; regeneration
 xmy2     outp    outn    vdd     vdd     sg13_lv_pmos w=4u   l=0.13u    ; matches xmy1
-xmr1     outn    clk     vdd     vdd     sg13_lv_pmos w=2u   l=0.13u    ; reset
-xmr2     outp    clk     vdd     vdd     sg13_lv_pmos w=2u   l=0.13u    ; reset
-xmr3     d1      clk     vdd     vdd     sg13_lv_pmos w=1u   l=0.13u    ; clears the last decision
-xmr4     d2      clk     vdd     vdd     sg13_lv_pmos w=1u   l=0.13u    ; clears the last decision
-xmq1     d1      clk     d2      vdd     sg13_lv_pmos w=2u   l=0.13u    ; equalizes, no memory at ss_cold
-xmq2     outn    clk     outp    vdd     sg13_lv_pmos w=2u   l=0.13u    ; equalizes
+xmr1     outn    clk     vdd     vdd     sg13_lv_pmos w=4u   l=0.13u    ; reset within 0.2 ns
+xmr2     outp    clk     vdd     vdd     sg13_lv_pmos w=4u   l=0.13u    ; matches xmr1
+xmr3     d1      clk     vdd     vdd     sg13_lv_pmos w=2u   l=0.13u    ; clears the last decision
+xmr4     d2      clk     vdd     vdd     sg13_lv_pmos w=2u   l=0.13u    ; clears the last decision
+xmq1     d1      clk     d2      vdd     sg13_lv_pmos w=4u   l=0.13u    ; equalizes, no memory at ss_cold
+xmq2     outn    clk     outp    vdd     sg13_lv_pmos w=4u   l=0.13u    ; equalizes
 .ends vboost_cmp
 
 * ---------------------------------------------------------------- flip-flops
@@ -161,17 +165,20 @@ xpsi     pclk    phb     vdd vss vboost_inv wn=16u wp=32u ng=4
 
 * transfer-switch gates, coupled from vdd and clamped to vbst
 * The last driver falls slower than it rises, so one transfer switch is
-* off before the other turns on.
-xga1     pha     ga1     vdd vss vboost_inv wn=4u  wp=8u
-xga2     ga1     ga2     vdd vss vboost_inv wn=12u wp=12u ng=3
-xga3     ga2     gad     vdd vss vboost_inv wn=16u wp=96u ng=12
-xgb1     phb     gb1     vdd vss vboost_inv wn=4u  wp=8u
-xgb2     gb1     gb2     vdd vss vboost_inv wn=12u wp=12u ng=3
-xgb3     gb2     gbd     vdd vss vboost_inv wn=16u wp=96u ng=12
-xcga     ga      gad     cap_cmim w=40u l=40u                          ; 2.4 pF, 0.85 of the swing
-xcgb     gb      gbd     cap_cmim w=40u l=40u                          ; matches xcga
-xlta     ga      gb      vbst    vbst    sg13_lv_pmos w=8u   l=0.13u ng=2 ; restores the high level
-xltb     gb      ga      vbst    vbst    sg13_lv_pmos w=8u   l=0.13u ng=2 ; matches xlta
+* off before the other turns on. Both drivers are held high while mid_en is
+* low, so the first edge after enable takes a gate down from vbst. Without
+* this the operating point leaves both gates at vbst, and the first rising
+* driver kicks one of them to vbst + 1 V, over the oxide limit.
+xga1     pha     mid_en  ga1     vdd vss vboost_nand2
+xga2     ga1     ga2     vdd vss vboost_inv wn=16u wp=16u ng=4
+xga3     ga2     gad     vdd vss vboost_inv wn=24u wp=144u ng=18
+xgb1     phb     mid_en  gb1     vdd vss vboost_nand2
+xgb2     gb1     gb2     vdd vss vboost_inv wn=16u wp=16u ng=4
+xgb3     gb2     gbd     vdd vss vboost_inv wn=24u wp=144u ng=18
+xcga     ga      gad     cap_cmim w=49u l=49u                          ; 3.6 pF, 0.85 of the swing
+xcgb     gb      gbd     cap_cmim w=49u l=49u                          ; matches xcga
+xlta     ga      gb      vbst    vbst    sg13_lv_pmos w=12u  l=0.13u ng=3 ; restores the high level
+xltb     gb      ga      vbst    vbst    sg13_lv_pmos w=12u  l=0.13u ng=3 ; matches xlta
 
 * bottom-plate drivers
 * Six stages put the plate edges after the transfer-switch gates, and
@@ -179,15 +186,15 @@ xltb     gb      ga      vbst    vbst    sg13_lv_pmos w=8u   l=0.13u ng=2 ; matc
 xba1     pha     ba1     vdd vss vboost_inv wn=2u   wp=4u
 xba2     ba1     ba2     vdd vss vboost_inv wn=2u   wp=4u
 xba3     ba2     ba3     vdd vss vboost_inv wn=4u   wp=8u
-xba4     ba3     ba4     vdd vss vboost_inv wn=12u  wp=24u  ng=3
-xba5     ba4     ba5     vdd vss vboost_inv wn=24u  wp=64u  ng=8
-xba6     ba5     ba      vdd vss vboost_inv wn=80u  wp=160u ng=20
+xba4     ba3     ba4     vdd vss vboost_inv wn=18u  wp=36u  ng=4
+xba5     ba4     ba5     vdd vss vboost_inv wn=36u  wp=96u  ng=12
+xba6     ba5     ba      vdd vss vboost_inv wn=120u wp=240u ng=30
 xbb1     phb     bb1     vdd vss vboost_inv wn=2u   wp=4u
 xbb2     bb1     bb2     vdd vss vboost_inv wn=2u   wp=4u
 xbb3     bb2     bb3     vdd vss vboost_inv wn=4u   wp=8u
-xbb4     bb3     bb4     vdd vss vboost_inv wn=12u  wp=24u  ng=3
-xbb5     bb4     bb5     vdd vss vboost_inv wn=24u  wp=64u  ng=8
-xbb6     bb5     bb      vdd vss vboost_inv wn=80u  wp=160u ng=20
+xbb4     bb3     bb4     vdd vss vboost_inv wn=18u  wp=36u  ng=4
+xbb5     bb4     bb5     vdd vss vboost_inv wn=36u  wp=96u  ng=12
+xbb6     bb5     bb      vdd vss vboost_inv wn=120u wp=240u ng=30
 xbab     ba      bab     vdd vss vboost_inv wn=4u   wp=8u
 xbbb     bb      bbb     vdd vss vboost_inv wn=4u   wp=8u
 
@@ -196,45 +203,47 @@ xbbb     bb      bbb     vdd vss vboost_inv wn=4u   wp=8u
 * gate is never at ground while the top plate is above vdd. It turns off
 * from the undelayed phase, ahead of the transfer switch and the plate.
 * The cascodes on vmid keep every drain-source voltage under vbst - vmid.
-xea      pha     ead     vdd vss vboost_inv wn=8u  wp=16u ng=2
-xeb      phb     ebd     vdd vss vboost_inv wn=8u  wp=16u ng=2
-xcea     ea      ead     cap_cmim w=18u l=18u                          ; 0.5 pF
-xceb     eb      ebd     cap_cmim w=18u l=18u                          ; matches xcea
-xlea     ea      eb      vbst    vbst    sg13_lv_pmos w=2u   l=0.13u    ; restores the high level
-xleb     eb      ea      vbst    vbst    sg13_lv_pmos w=2u   l=0.13u    ; matches xlea
-xhpa     hpa     ea      vbst    vbst    sg13_lv_pmos w=48u  l=0.13u ng=8 ; lifts the xsca gate ahead of the plate
-xhqa     ha      vmid    hpa     vbst    sg13_lv_pmos w=48u  l=0.13u ng=8 ; cascode, same size
-xhca     ha      vdd     hca     vss     sg13_lv_nmos w=24u  l=0.13u ng=4 ; cascode
-xhda     hca     bab     hda     vss     sg13_lv_nmos w=24u  l=0.13u ng=4 ; plate-low interlock
-xhea     hda     phb     vss     vss     sg13_lv_nmos w=24u  l=0.13u ng=4 ; phase
-xhpb     hpb     eb      vbst    vbst    sg13_lv_pmos w=48u  l=0.13u ng=8 ; matches xhpa
-xhqb     hb      vmid    hpb     vbst    sg13_lv_pmos w=48u  l=0.13u ng=8 ; matches xhqa
-xhcb     hb      vdd     hcb     vss     sg13_lv_nmos w=24u  l=0.13u ng=4 ; matches xhca
-xhdb     hcb     bbb     hdb     vss     sg13_lv_nmos w=24u  l=0.13u ng=4 ; matches xhda
-xheb     hdb     pha     vss     vss     sg13_lv_nmos w=24u  l=0.13u ng=4 ; matches xhea
+xea      pha     ead     vdd vss vboost_inv wn=12u wp=24u ng=3
+xeb      phb     ebd     vdd vss vboost_inv wn=12u wp=24u ng=3
+xcea     ea      ead     cap_cmim w=22u l=22u                          ; 0.73 pF
+xceb     eb      ebd     cap_cmim w=22u l=22u                          ; matches xcea
+xlea     ea      eb      vbst    vbst    sg13_lv_pmos w=3u   l=0.13u    ; restores the high level
+xleb     eb      ea      vbst    vbst    sg13_lv_pmos w=3u   l=0.13u    ; matches xlea
+xhpa     hpa     ea      vbst    vbst    sg13_lv_pmos w=72u  l=0.13u ng=12 ; lifts the xsca gate ahead of the plate
+xhqa     ha      vmid    hpa     vbst    sg13_lv_pmos w=72u  l=0.13u ng=12 ; cascode, same size
+xhca     ha      vdd     hca     vss     sg13_lv_nmos w=36u  l=0.13u ng=6 ; cascode
+xhda     hca     bab     hda     vss     sg13_lv_nmos w=36u  l=0.13u ng=6 ; plate-low interlock
+xhea     hda     phb     vss     vss     sg13_lv_nmos w=36u  l=0.13u ng=6 ; phase
+xhpb     hpb     eb      vbst    vbst    sg13_lv_pmos w=72u  l=0.13u ng=12 ; matches xhpa
+xhqb     hb      vmid    hpb     vbst    sg13_lv_pmos w=72u  l=0.13u ng=12 ; matches xhqa
+xhcb     hb      vdd     hcb     vss     sg13_lv_nmos w=36u  l=0.13u ng=6 ; matches xhca
+xhdb     hcb     bbb     hdb     vss     sg13_lv_nmos w=36u  l=0.13u ng=6 ; matches xhda
+xheb     hdb     pha     vss     vss     sg13_lv_nmos w=36u  l=0.13u ng=6 ; matches xhea
 
 * flying capacitors and switches
 * The charge-switch wells follow the top plates, which forward-biases
 * them while the plate is below vdd and speeds the recharge at ss_hot.
-xcfa     ta      ba      cap_cmim w=61u l=61u                          ; 5.6 pF, 4 mA at ss_hot
-xcfb     tb      bb      cap_cmim w=61u l=61u                          ; matches xcfa
-xsta     vbst    ga      ta      vbst    sg13_lv_pmos w=160u l=0.13u ng=32 ; 15 ohm transfer
-xstb     vbst    gb      tb      vbst    sg13_lv_pmos w=160u l=0.13u ng=32 ; matches xsta
-xsca     ta      ha      vdd     ta      sg13_lv_pmos w=100u l=0.13u ng=20 ; 25 ohm recharge
-xscb     tb      hb      vdd     tb      sg13_lv_pmos w=100u l=0.13u ng=20 ; matches xsca
+xcfa     ta      ba      cap_cmim w=75u l=75u                          ; 8.4 pF, 6 mA at ss_hot
+xcfb     tb      bb      cap_cmim w=75u l=75u                          ; matches xcfa
+xsta     vbst    ga      ta      vbst    sg13_lv_pmos w=240u l=0.13u ng=48 ; 10 ohm transfer
+xstb     vbst    gb      tb      vbst    sg13_lv_pmos w=240u l=0.13u ng=48 ; matches xsta
+xsca     ta      ha      vdd     ta      sg13_lv_pmos w=150u l=0.13u ng=30 ; 17 ohm recharge
+xscb     tb      hb      vdd     tb      sg13_lv_pmos w=150u l=0.13u ng=30 ; matches xsca
 
-* feedback divider, 0.4 vbst
-* The capacitors repeat the resistor ratio, so the tap follows vbst within
-* a clock cycle. xcd2 makes up for the comparator input and the poly
-* resistor capacitance on the tap.
-xrd1     vbst    dv1     vss  rppd w=0.5u l=115u                       ; 60 kohm unit, 5 uA
-xrd2     dv1     dv2     vss  rppd w=0.5u l=115u                       ; unit
-xrd3     dv2     tap     vss  rppd w=0.5u l=115u                       ; unit
-xrd4     tap     dv4     vss  rppd w=0.5u l=115u                       ; unit
-xrd5     dv4     vss     vss  rppd w=0.5u l=115u                       ; unit
-xcd1     vbst    tap     cap_cmim w=20u l=20u                          ; 0.6 pF
-xcd2     vbst    tap     cap_cmim w=4u  l=4u                           ; 24 fF trim
-xcd3     tap     vss     cap_cmim w=24.5u l=24.5u                      ; 0.9 pF
+* level shift, vbst - 0.78 V
+* The tap sits one PMOS source-gate voltage and one resistor drop below
+* vbst, with the current set by xrlb from the tap (near vmid) to ground.
+* The current scales with VDD and against the rppd corner, which lifts the
+* drop at ff and lowers it at ss, and that cancels the threshold shift of
+* xmls to within 15 mV over the corners. xrls puts the pump threshold
+* about 10 mV under the target, because each burst overshoots upward.
+* The capacitors repeat the small-signal ratio of the shift, so the tap
+* follows vbst at once and holds still against the preamplifier kickback.
+xmls     lsd     lsd     vbst    vbst    sg13_lv_pmos w=8u   l=2u       ; long, 0.65 V Vsg at 15 uA
+xrls     lsd     tap     vss  rppd w=0.5u l=16.6u                      ; 8.7 kohm, sets the threshold
+xrlb     tap     vss     vss  rppd w=0.5u l=80u                        ; 42 kohm, 15 uA at tt
+xcls     vbst    tap     cap_cmim w=26.8u l=26.8u                      ; 1.08 pF
+xclb     tap     vss     cap_cmim w=16.3u l=16.3u                      ; 0.4 pF, 0.71 ratio with xcls
 
 * bleed while above target
 * The pump only adds charge, so vbst above its target (after a vmid
@@ -246,8 +255,10 @@ xblc     blr     vdd     blc     vss     sg13_lv_nmos w=2u   l=0.13u    ; cascod
 xbls     blc     blen    vss     vss     sg13_lv_nmos w=2u   l=0.13u    ; switch
 
 * precharge and reservoir
+* Two to four transfers land before the comparator sees the first, so the
+* reservoir is sized to keep such a burst near 30 mV.
 xmpre    vdd     vdd     vbst    vss     sg13_lv_nmos w=2u   l=0.13u    ; vbst near vdd - Vth before start
-xcres1   vbst    vss     cap_cmim w=182.6u l=182.6u                    ; 50 pF each, 400 pF in all
+xcres1   vbst    vss     cap_cmim w=182.6u l=182.6u                    ; 50 pF each, 800 pF in all
 xcres2   vbst    vss     cap_cmim w=182.6u l=182.6u
 xcres3   vbst    vss     cap_cmim w=182.6u l=182.6u
 xcres4   vbst    vss     cap_cmim w=182.6u l=182.6u
@@ -255,12 +266,20 @@ xcres5   vbst    vss     cap_cmim w=182.6u l=182.6u
 xcres6   vbst    vss     cap_cmim w=182.6u l=182.6u
 xcres7   vbst    vss     cap_cmim w=182.6u l=182.6u
 xcres8   vbst    vss     cap_cmim w=182.6u l=182.6u
+xcres9   vbst    vss     cap_cmim w=182.6u l=182.6u
+xcres10  vbst    vss     cap_cmim w=182.6u l=182.6u
+xcres11  vbst    vss     cap_cmim w=182.6u l=182.6u
+xcres12  vbst    vss     cap_cmim w=182.6u l=182.6u
+xcres13  vbst    vss     cap_cmim w=182.6u l=182.6u
+xcres14  vbst    vss     cap_cmim w=182.6u l=182.6u
+xcres15  vbst    vss     cap_cmim w=182.6u l=182.6u
+xcres16  vbst    vss     cap_cmim w=182.6u l=182.6u
 
 * wire estimates
-cwta     ta      vss     40f
-cwtb     tb      vss     40f
-cwba     ba      vss     40f
-cwbb     bb      vss     40f
+cwta     ta      vss     60f
+cwtb     tb      vss     60f
+cwba     ba      vss     60f
+cwbb     bb      vss     60f
 cwga     ga      vss     15f
 cwgb     gb      vss     15f
 cwha     ha      vss     15f
