@@ -76,8 +76,8 @@ the bench or row of this project that covers the case. Rows are those of
      - A clamp that tracks threshold voltage lets vbst reach 1.8 to 1.9 V
        unloaded at ss_cold and sag under load at ff_cold.
      - serious
-     - vbst regulated to 1.25 VDD by a clocked comparator of 0.4 vbst against
-       vmid gating a doubler.
+     - vbst regulated by a clocked comparator gating a doubler, first to
+       1.25 VDD and since revision 3 to VDD/2 + 0.78 V (case S2-1).
      - rows startup, vbst_idle and vbst_load
    * - DR8
      - Clocking vboost from the ph1a buffer loads one phase path, costing 4 to
