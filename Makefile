@@ -5,7 +5,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: check test signoff peak bench
+.PHONY: check test signoff peak bench record results
 
 check: test signoff
 
@@ -21,3 +21,15 @@ peak:
 
 bench:
 	signoff sim signoff/skyvane.toml $(BENCH) --corner $(CORNER)
+
+# ---------------------------------------------------------------- recorded runs
+# A whole sign-off run, failures too, kept in runs/ with its figures.
+RUN ?= signoff-$(shell date +%F)
+
+record:
+	mkdir -p runs
+	-signoff run signoff/skyvane.toml --out build/record 2>&1 | tee runs/$(RUN).txt
+	cp build/record/spec/values.csv runs/$(RUN).csv
+
+results:
+	python3 doc/results.py signoff/skyvane.toml runs/$(RUN).csv --run runs/$(RUN).txt
