@@ -7,7 +7,9 @@ skyvane design failures
 =========================
 
 Each note gives what failed, its cause and the fix. Figures come from the
-schematic unless a note says otherwise.
+schematic, from single runs made while designing (one bench at one corner
+with ``signoff sim``, or a scratch deck), and are not recorded in runs/
+unless a note names a recorded run.
 
 1 Output network
 ================
@@ -121,14 +123,15 @@ schematic unless a note says otherwise.
   extra inversion.
 
 2.13 Duty compression at ss_hot
-  From the splitter to the stage each phase passes the enable NAND and two
-  chain inverters, an odd number of inversions. At 1.08 V and 85 C the
-  PMOS is weaker against the NMOS than at tt, so every rising edge lags and
-  t1 is high for about 151 of 410 ps. The plus state shrinks, the zero
-  states widen to about 115 degrees, and ss_hot gives about +2 dBm and
-  -11 dBc third harmonic (scratch run with vbst from a source). It is not
-  fixed. An even number of inversions between splitter and stage is the
-  likely cure.
+  From the splitter to the stage each phase first passed an enable NAND and
+  two chain inverters, an odd number of inversions. At 1.08 V and 85 C the
+  PMOS is weaker against the NMOS than at tt, so every rising edge lagged and
+  t1 was high for about 151 of 410 ps (scratch run). The enable now sits in
+  the first gate of the splitter, which leaves an even number of inversions,
+  and the loss fell to about 15 to 25 ps. The plus and minus states still
+  shrink and the zero states widen to about 90 to 110 degrees at the slow
+  corners, which fails rows function, pout_bt, hd3_bt and hd3_dect there. It
+  is not fixed.
 
 2.14 Drive current above the limit
   In the fourth drive path each chain output drives one input of three last
@@ -142,6 +145,21 @@ schematic unless a note says otherwise.
   from its off state during the 6 to 16 ns runs and its PMOS follower pulled
   vmid about 50 mV low. mid_en is now high from the operating point in those
   benches, and the startup bench shows the edge.
+
+2.16 Glitch when en rises
+  The four enable NAND gates of the splitter have different sizes, so en,
+  which arrives through 1 kohm with a 100 ps edge, released the true and
+  complement phases at different times. For about 100 ps after en rose, t1
+  and c1 were both low, which turned on both pull-downs, and the first
+  minus state then lifted a drain from ground while its zero switch was on.
+  That kicked the zero gate 0.24 V above vbst, 1.68 V from gate to bulk at
+  ff_cold. Two inverters now sharpen en inside the decoder.
+
+2.17 Shared enable gate in the splitter
+  A splitter whose true and complement paths both started from one enable
+  NAND removed the glitch of 2.16, but its single true-path inverter at
+  fanout 4 raised the branch skew to 1.76 degrees (30 samples) and the law
+  error at tt to 0.98 dB. It was replaced by the enable buffer of 2.16.
 
 3 Measurements
 ==============
