@@ -166,9 +166,13 @@ xpsi     pclk    phb     vdd vss vboost_inv wn=16u wp=32u ng=4
 * transfer-switch gates, coupled from vdd and clamped to vbst
 * The last driver falls slower than it rises, so one transfer switch is
 * off before the other turns on. Both drivers are held high while mid_en is
-* low, so the first edge after enable takes a gate down from vbst. Without
-* this the operating point leaves both gates at vbst, and the first rising
-* driver kicks one of them to vbst + 1 V, over the oxide limit.
+* low, so the first edge after enable takes a gate down from vbst.
+* The resistors across the coupling capacitors set the idle state. Without
+* them nothing pulls a coupled gate below vbst while the pump is stopped,
+* both gates drift to vbst, and the first rising driver kicks one of them
+* to vbst + 1 V, over the oxide limit. With them the gate behind a low
+* driver settles at ground, and the next rising edge lifts it only to
+* 0.85 vdd before the latch restores it.
 xga1     pha     mid_en  ga1     vdd vss vboost_nand2
 xga2     ga1     ga2     vdd vss vboost_inv wn=16u wp=16u ng=4
 xga3     ga2     gad     vdd vss vboost_inv wn=24u wp=144u ng=18
@@ -177,6 +181,8 @@ xgb2     gb1     gb2     vdd vss vboost_inv wn=16u wp=16u ng=4
 xgb3     gb2     gbd     vdd vss vboost_inv wn=24u wp=144u ng=18
 xcga     ga      gad     cap_cmim w=49u l=49u                          ; 3.6 pF, 0.85 of the swing
 xcgb     gb      gbd     cap_cmim w=49u l=49u                          ; matches xcga
+xrga     ga      gad     vss  rppd w=0.5u l=192u                       ; 100 kohm, 360 ns with xcga
+xrgb     gb      gbd     vss  rppd w=0.5u l=192u                       ; matches xrga
 xlta     ga      gb      vbst    vbst    sg13_lv_pmos w=12u  l=0.13u ng=3 ; restores the high level
 xltb     gb      ga      vbst    vbst    sg13_lv_pmos w=12u  l=0.13u ng=3 ; matches xlta
 
@@ -203,10 +209,13 @@ xbbb     bb      bbb     vdd vss vboost_inv wn=4u   wp=8u
 * gate is never at ground while the top plate is above vdd. It turns off
 * from the undelayed phase, ahead of the transfer switch and the plate.
 * The cascodes on vmid keep every drain-source voltage under vbst - vmid.
+* The resistors set the idle state as for the transfer-switch gates.
 xea      pha     ead     vdd vss vboost_inv wn=12u wp=24u ng=3
 xeb      phb     ebd     vdd vss vboost_inv wn=12u wp=24u ng=3
 xcea     ea      ead     cap_cmim w=22u l=22u                          ; 0.73 pF
 xceb     eb      ebd     cap_cmim w=22u l=22u                          ; matches xcea
+xrea     ea      ead     vss  rppd w=0.5u l=192u                       ; 100 kohm, 73 ns with xcea
+xreb     eb      ebd     vss  rppd w=0.5u l=192u                       ; matches xrea
 xlea     ea      eb      vbst    vbst    sg13_lv_pmos w=3u   l=0.13u    ; restores the high level
 xleb     eb      ea      vbst    vbst    sg13_lv_pmos w=3u   l=0.13u    ; matches xlea
 xhpa     hpa     ea      vbst    vbst    sg13_lv_pmos w=72u  l=0.13u ng=12 ; lifts the xsca gate ahead of the plate
