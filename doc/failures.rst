@@ -247,3 +247,19 @@ schematic unless a note says otherwise.
   mid_en is low, so the first edge takes a gate down from vbst, and the
   worst oxide stress on the transfer switches is 1.37 V at tt and 1.49 V
   at ff_cold.
+
+4.14 Coupled switch gates kicked above vbst from the operating point
+  The peak benches start with mid_en high from the operating point, which
+  again left both gates of each coupled pair at vbst. At ff_cold the first
+  transfer, 8.7 ns into the run, put 2.09 V of gate oxide on the charge-gate
+  latch and 1.99 V on a transfer switch. An idle pump drifts to the same
+  state, so the first transfer after a long idle would do the same. A
+  100 kohm resistor across each coupling capacitor now sets the idle state,
+  with the gate behind a low driver at ground. The vboost devices then see
+  at most 1.52 V of gate oxide and 1.44 V drain-source at ff_cold, and
+  1.46 V and 1.41 V at tt.
+
+4.15 Zero-gate overshoot hidden behind the vboost kick
+  With the vboost kick gone, the worst vbst-domain oxide stress at ff_cold
+  is 1.68 V on the zero switches of the stage, whose gate g_zb rises 0.22 V
+  above vbst about 0.5 ns after en. It is 1.56 V at tt. Not fixed.
