@@ -263,3 +263,14 @@ schematic unless a note says otherwise.
   With the vboost kick gone, the worst vbst-domain oxide stress at ff_cold
   is 1.68 V on the zero switches of the stage, whose gate g_zb rises 0.22 V
   above vbst about 0.5 ns after en. It is 1.56 V at tt. Not fixed.
+
+4.16 vbst low under load at ff_cold
+  At ff_cold vbst ran 52 to 58 mV under its target at the end of the peak
+  run. vmid sags by up to 38 mV as the stages start, the level shift passes
+  that on with a gain of about 1.2, and the DC threshold was already 16 mV
+  under the target at ff, so the pump started late and vbst was still
+  recovering at the end. xrls grew from 8.7 to 10 kohm, which lifts the DC
+  threshold by about 19 mV at every corner. The error under load is now
+  35 mV at ff_cold and 14 mV at tt, and the idle error at tt rose from 28
+  to 36 mV, because a burst still lifts an idle vbst by about 25 mV over
+  the threshold.
