@@ -244,14 +244,16 @@ xscb     tb      hb      vdd     tb      sg13_lv_pmos w=150u l=0.13u ng=30 ; mat
 * vbst, with the current set by xrlb from the tap (near vmid) to ground.
 * The current scales with VDD and against the rppd corner, which lifts the
 * drop at ff and lowers it at ss, and that cancels the threshold shift of
-* xmls to within 15 mV over the corners. xrls puts the DC threshold 4 to
-* 15 mV over the target. Under the zero-gate load vbst runs below the
-* threshold, most at ff_cold, where vmid sags as the stages start and the
-* shift passes a vmid error on with a gain of about 1.2.
+* xmls to within 15 mV over the corners. xrls puts the DC threshold within
+* 8 mV of the target. It balances two errors of opposite sign. Under the
+* zero-gate load vbst runs under the threshold, most at ff_cold, where vmid
+* sags as the stages start and the shift passes a vmid error on with a gain
+* of about 1.2. Idle, each burst lifts vbst about 25 mV over it, most at
+* ss_cold.
 * The capacitors repeat the small-signal ratio of the shift, so the tap
 * follows vbst at once and holds still against the preamplifier kickback.
 xmls     lsd     lsd     vbst    vbst    sg13_lv_pmos w=8u   l=2u       ; long, 0.65 V Vsg at 15 uA
-xrls     lsd     tap     vss  rppd w=0.5u l=19.1u                      ; 10 kohm, sets the threshold
+xrls     lsd     tap     vss  rppd w=0.5u l=18u                        ; 9.4 kohm, sets the threshold
 xrlb     tap     vss     vss  rppd w=0.5u l=80u                        ; 42 kohm, 15 uA at tt
 xcls     vbst    tap     cap_cmim w=26.8u l=26.8u                      ; 1.08 pF
 xclb     tap     vss     cap_cmim w=16.3u l=16.3u                      ; 0.4 pF, 0.71 ratio with xcls
