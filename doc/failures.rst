@@ -269,8 +269,10 @@ schematic unless a note says otherwise.
   run. vmid sags by up to 38 mV as the stages start, the level shift passes
   that on with a gain of about 1.2, and the DC threshold was already 16 mV
   under the target at ff, so the pump started late and vbst was still
-  recovering at the end. xrls grew from 8.7 to 10 kohm, which lifts the DC
-  threshold by about 19 mV at every corner. The error under load is now
-  35 mV at ff_cold and 14 mV at tt, and the idle error at tt rose from 28
-  to 36 mV, because a burst still lifts an idle vbst by about 25 mV over
-  the threshold.
+  recovering at the end. Raising the threshold trades this against the idle
+  error, because an idle burst lifts vbst about 25 mV over the threshold.
+  With xrls at 10 kohm the loaded error at ff_cold fell to 35 mV, but the
+  idle error at ss_cold rose to 53 mV. xrls is 9.4 kohm now, which puts the
+  DC threshold within 8 mV of the target and leaves 46 mV for both. The
+  margin stays small until the idle burst or the vmid gain of the shift is
+  reduced.
