@@ -257,7 +257,7 @@ schematic unless a note says otherwise.
   100 kohm resistor across each coupling capacitor now sets the idle state,
   with the gate behind a low driver at ground. The vboost devices then see
   at most 1.52 V of gate oxide and 1.44 V drain-source at ff_cold, and
-  1.46 V and 1.41 V at tt.
+  1.43 V and 1.41 V at tt.
 
 4.15 Zero-gate overshoot hidden behind the vboost kick
   With the vboost kick gone, the worst vbst-domain oxide stress at ff_cold
