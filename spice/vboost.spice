@@ -166,9 +166,13 @@ xpsi     pclk    phb     vdd vss vboost_inv wn=16u wp=32u ng=4
 * transfer-switch gates, coupled from vdd and clamped to vbst
 * The last driver falls slower than it rises, so one transfer switch is
 * off before the other turns on. Both drivers are held high while mid_en is
-* low, so the first edge after enable takes a gate down from vbst. Without
-* this the operating point leaves both gates at vbst, and the first rising
-* driver kicks one of them to vbst + 1 V, over the oxide limit.
+* low, so the first edge after enable takes a gate down from vbst.
+* The resistors across the coupling capacitors set the idle state. Without
+* them nothing pulls a coupled gate below vbst while the pump is stopped,
+* both gates drift to vbst, and the first rising driver kicks one of them
+* to vbst + 1 V, over the oxide limit. With them the gate behind a low
+* driver settles at ground, and the next rising edge lifts it only to
+* 0.85 vdd before the latch restores it.
 xga1     pha     mid_en  ga1     vdd vss vboost_nand2
 xga2     ga1     ga2     vdd vss vboost_inv wn=16u wp=16u ng=4
 xga3     ga2     gad     vdd vss vboost_inv wn=24u wp=144u ng=18
@@ -177,6 +181,8 @@ xgb2     gb1     gb2     vdd vss vboost_inv wn=16u wp=16u ng=4
 xgb3     gb2     gbd     vdd vss vboost_inv wn=24u wp=144u ng=18
 xcga     ga      gad     cap_cmim w=49u l=49u                          ; 3.6 pF, 0.85 of the swing
 xcgb     gb      gbd     cap_cmim w=49u l=49u                          ; matches xcga
+xrga     ga      gad     vss  rppd w=0.5u l=192u                       ; 100 kohm, 360 ns with xcga
+xrgb     gb      gbd     vss  rppd w=0.5u l=192u                       ; matches xrga
 xlta     ga      gb      vbst    vbst    sg13_lv_pmos w=12u  l=0.13u ng=3 ; restores the high level
 xltb     gb      ga      vbst    vbst    sg13_lv_pmos w=12u  l=0.13u ng=3 ; matches xlta
 
@@ -203,10 +209,13 @@ xbbb     bb      bbb     vdd vss vboost_inv wn=4u   wp=8u
 * gate is never at ground while the top plate is above vdd. It turns off
 * from the undelayed phase, ahead of the transfer switch and the plate.
 * The cascodes on vmid keep every drain-source voltage under vbst - vmid.
+* The resistors set the idle state as for the transfer-switch gates.
 xea      pha     ead     vdd vss vboost_inv wn=12u wp=24u ng=3
 xeb      phb     ebd     vdd vss vboost_inv wn=12u wp=24u ng=3
 xcea     ea      ead     cap_cmim w=22u l=22u                          ; 0.73 pF
 xceb     eb      ebd     cap_cmim w=22u l=22u                          ; matches xcea
+xrea     ea      ead     vss  rppd w=0.5u l=192u                       ; 100 kohm, 73 ns with xcea
+xreb     eb      ebd     vss  rppd w=0.5u l=192u                       ; matches xrea
 xlea     ea      eb      vbst    vbst    sg13_lv_pmos w=3u   l=0.13u    ; restores the high level
 xleb     eb      ea      vbst    vbst    sg13_lv_pmos w=3u   l=0.13u    ; matches xlea
 xhpa     hpa     ea      vbst    vbst    sg13_lv_pmos w=72u  l=0.13u ng=12 ; lifts the xsca gate ahead of the plate
@@ -235,12 +244,16 @@ xscb     tb      hb      vdd     tb      sg13_lv_pmos w=150u l=0.13u ng=30 ; mat
 * vbst, with the current set by xrlb from the tap (near vmid) to ground.
 * The current scales with VDD and against the rppd corner, which lifts the
 * drop at ff and lowers it at ss, and that cancels the threshold shift of
-* xmls to within 15 mV over the corners. xrls puts the pump threshold
-* about 10 mV under the target, because each burst overshoots upward.
+* xmls to within 15 mV over the corners. xrls puts the DC threshold within
+* 8 mV of the target. It balances two errors of opposite sign. Under the
+* zero-gate load vbst runs under the threshold, most at ff_cold, where vmid
+* sags as the stages start and the shift passes a vmid error on with a gain
+* of about 1.2. Idle, each burst lifts vbst about 25 mV over it, most at
+* ss_cold.
 * The capacitors repeat the small-signal ratio of the shift, so the tap
 * follows vbst at once and holds still against the preamplifier kickback.
 xmls     lsd     lsd     vbst    vbst    sg13_lv_pmos w=8u   l=2u       ; long, 0.65 V Vsg at 15 uA
-xrls     lsd     tap     vss  rppd w=0.5u l=16.6u                      ; 8.7 kohm, sets the threshold
+xrls     lsd     tap     vss  rppd w=0.5u l=18u                        ; 9.4 kohm, sets the threshold
 xrlb     tap     vss     vss  rppd w=0.5u l=80u                        ; 42 kohm, 15 uA at tt
 xcls     vbst    tap     cap_cmim w=26.8u l=26.8u                      ; 1.08 pF
 xclb     tap     vss     cap_cmim w=16.3u l=16.3u                      ; 0.4 pF, 0.71 ratio with xcls
