@@ -280,7 +280,9 @@ unless a note names a recorded run.
 4.15 Zero-gate overshoot hidden behind the vboost kick
   With the vboost kick gone, the worst vbst-domain oxide stress at ff_cold
   is 1.68 V on the zero switches of the stage, whose gate g_zb rises 0.22 V
-  above vbst about 0.5 ns after en. It is 1.56 V at tt. Not fixed.
+  above vbst about 0.5 ns after en. It is 1.56 V at tt. The cause was the
+  glitch of 2.16 in the decoder, and the enable buffer described there
+  fixed it.
 
 4.16 vbst low under load at ff_cold
   At ff_cold vbst ran 52 to 58 mV under its target at the end of the peak
