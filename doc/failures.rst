@@ -129,9 +129,9 @@ unless a note names a recorded run.
   t1 was high for about 151 of 410 ps (scratch run). The enable now sits in
   the first gate of the splitter, which leaves an even number of inversions,
   and the loss fell to about 15 to 25 ps. The plus and minus states still
-  shrink and the zero states widen to about 90 to 110 degrees at the slow
-  corners, which fails rows function, pout_bt, hd3_bt and hd3_dect there. It
-  is not fixed.
+  shrink and the zero states widen to about 81 to 92 degrees at the slow
+  corners, which fails rows function, pout_bt, hd3_bt and hd3_dect there
+  (runs/signoff-2026-12-20.txt). It is not fixed.
 
 2.14 Drive current above the limit
   In the fourth drive path each chain output drives one input of three last
