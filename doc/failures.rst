@@ -127,8 +127,8 @@ unless a note names a recorded run.
   two chain inverters, an odd number of inversions. At 1.08 V and 85 C the
   PMOS is weaker against the NMOS than at tt, so every rising edge lagged and
   t1 was high for about 151 of 410 ps (scratch run). The enable now sits in
-  the first gate of the splitter, which leaves an even number of inversions,
-  and the loss fell to about 15 to 25 ps. The plus and minus states still
+  the first gate of the splitter, which leaves only the two chain inverters
+  between splitter output and stage, and the loss fell to about 15 to 25 ps. The plus and minus states still
   shrink and the zero states widen to about 81 to 92 degrees at the slow
   corners, which fails rows function, pout_bt, hd3_bt and hd3_dect there
   (runs/signoff-2026-12-20.txt). It is not fixed.

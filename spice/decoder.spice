@@ -17,11 +17,11 @@ xmbp2      en_f       en_n      vdd        vdd   sg13_lv_pmos w=20u l=0.13u ng=2
 * The true phase passes two gates at fanout 2 and the complement three at
 * fanout 1, so both paths are made of plain gates and their delays track over
 * the corners. No cross-coupled pair joins them, because its small contending
-* devices added branch skew under mismatch. From here to the stage every
-* phase passes an even number of inversions, so a slow PMOS delays both of
-* its edges alike. The first gate of each path is a NAND with en, and en low
-* holds the true phases low and the complements high, which parks the stage
-* in the minus state with its zero switches off.
+* devices added branch skew under mismatch. Between the splitter outputs and
+* the stage each phase passes only the two chain inverters, so a slow PMOS
+* delays both of its edges alike. The first gate of each path is a NAND with
+* en, and en low holds the true phases low and the complements high, which
+* parks the stage in the minus state with its zero switches off.
 xm1an      ph1_inv    ph1       a1_m       vss   sg13_lv_nmos w=4u  l=0.13u ng=1   ; fanout 2, two stages match three at fanout 1
 xm1ae      a1_m       en_f      vss        vss   sg13_lv_nmos w=8u  l=0.13u ng=1   ; static
 xm1ap      ph1_inv    ph1       vdd        vdd   sg13_lv_pmos w=7u  l=0.13u ng=1   ; balances the high time of t1 and c1 at tt
