@@ -70,10 +70,9 @@ def table(rows, values, run):
     ]
     for row in rows:
         found = values.get(row["name"], {})
-        cells = []
-        for corner in CORNERS:
-            matches = [(where, value) for where, value in found.items() if where.split(",")[0] == corner]
-            cells.append(f"{matches[0][1][0]:.4g}" if matches else "")
+        # a sampled row is recorded at "tt, sigma of 30 samples"
+        by_corner = {where.split(",")[0]: value for where, (value, _, _) in found.items()}
+        cells = [f"{by_corner[corner]:.4g}" if corner in by_corner else "" for corner in CORNERS]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {' | '.join(cells)} |")
     netlists = sorted({entry[2] for found in values.values() for entry in found.values()})
