@@ -161,6 +161,60 @@ unless a note names a recorded run.
   fanout 4 raised the branch skew to 1.76 degrees (30 samples) and the law
   error at tt to 0.98 dB. It was replaced by the enable buffer of 2.16.
 
+2.18 Zero states that widen at the slow corners
+  The bench lastdrv runs both stages with their chains fed from sources, so
+  the splitter takes no part, and prints the delay of each end of a zero
+  state from the chain outputs. With the stage of the first cut the end
+  lags the start by 1.3 ps at tt, 34.7 ps at ss_hot, 39.9 ps at ss_cold and
+  -10.2 ps at ff_cold, and the zero states are 64, 92, 96 and 53 degrees
+  wide (signoff sim, schematic). Two causes add. At the gates, the zero
+  switch turns on from vbst and the up and down switches from vdd, and
+  their offset moves by about 15 ps from tt to the slow corners. At the
+  drains, the start of a zero state is carried by the load current once
+  the outgoing switches release, and its drain crossing moves only from
+  56 ps (tt) to 61 ps (ss_hot), while the end is driven through the up and
+  down switches against the load current, and its crossing lags the gate
+  by 29 ps at tt and 48 ps at ss_hot. Three redesigns of the last drivers
+  were tried on a scratch copy of that deck (2.19 to 2.21) and none holds
+  the width, so the first-cut stage is kept and the third-harmonic,
+  output-power and law rows stay open at the slow corners.
+
+2.19 Zero gate charged from vdd through a blocking NMOS
+  The first redesign kept the NAND and NOR last gates and charged each zero
+  gate from vdd through an NMOS with its gate on vbst, topped up from vbst
+  through a PMOS whose cascode sat on vmid. The blocking NMOS stops at vbst
+  less a threshold (about 0.9 V) and the cascode lets the top-up start only
+  above about 1.0 V, so the zero gates stalled near 1.0 V, the pair barely
+  conducted and the zero states were 67 to 95 degrees wide at tt with the
+  drains 0.24 to 0.29 V above vmid in the zero state.
+
+2.20 Decode gates ahead of last inverters
+  The second redesign decoded the phases in small NAND and NOR gates and
+  drove every switch from an inverter at fanout 3 to 4, to take the chain
+  load under 150 fF. Each NOR, with two PMOS in series, had to charge an
+  up-switch inverter and a zero driver (about 160 fF) within the 137 ps plus
+  state. It never did, the up gates fell only to 0.55 V and the drains
+  stayed near ground. With NOR devices wide enough to switch, the zero
+  states were 100 to 115 degrees wide at tt.
+
+2.21 Front inverters with NAND last gates
+  The third redesign put one NMOS-driven and one PMOS-driven stage in every
+  path to a switch turn-on: front inverters and NAND gates on the chain
+  outputs, NAND last gates for the up and zero switches and inverters for
+  the down switches. The zero gates were charged from vdd and topped up
+  from vbst through a PMOS cascode with its gate on vss. Tuned at tt it gave
+  63.7 degrees and -27.2 dBc with 25.6 mA in the deck (3.6 mA of it from
+  vbst), against 36.6 mA for the first cut in the same deck. At ss_hot and
+  ss_cold the zero states grew to 105 and 103 degrees (-8.5 and -7.1 dBc)
+  and at ff_cold they shrank to 54.6 degrees, a wider spread than the first
+  cut, because the weaker drivers leave slower gate edges. Turning the load
+  25 to 34 degrees inductive or 12 to 27 degrees capacitive with other series
+  capacitors left ss_hot at 84 to 93 degrees, and four-stage chains with
+  sharper edges gave 81 to 85 degrees at the slow corners and 50 at ff_cold
+  for 49 mA in the deck. Holding the width needs a width that does not
+  follow the drive speed, such as a loop that senses the zero state at the
+  drains and trims the delay of the t2 and c2 chains. It is not built.
+
 3 Measurements
 ==============
 
