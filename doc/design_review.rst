@@ -211,3 +211,135 @@ control logic, which is not built yet.
        en has fallen, or txctl takes a phases-running input that gates its
        wait and en. txctl is not built yet.
      - ``txctl`` row of ``signoff/pending``
+
+4 Findings on the first transistor cut
+======================================
+
+The first cut was run whole on a clean clone and its waveforms were read at
+tt and ss_cold. Its findings (R4-1 to R4-9) and the six cases of a further
+review of revision 4 of the plan (DR11 to DR16), which used hand models and
+small decks of single devices, two last drivers with their switches and
+five-inverter chains, are listed below. Figures named "recorded" come from
+``runs/signoff-RUN.txt``, the others from single ``signoff sim`` runs on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 30 21
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - On a clean clone the start-up bench ran past its 15 minute limit at tt
+       and ff_cold while the other benches shared the 8 cores (1603 s wall
+       time, SIGNOFF FAIL).
+     - serious
+     - FIXSTARTUP
+     - CPU time of every bench, recorded with the CI run in runs/
+   * - R4-2
+     - The zero states are 61 degrees wide at tt, 81 to 92 at the slow corners
+       and 51 to 55 at ff_cold.
+     - serious
+     - Not fixed. The bench lastdrv shows that the end of a zero state lags
+       its start by 1.3 ps at tt, 34.7 ps at ss_hot, 39.9 ps at ss_cold and
+       -10.2 ps at ff_cold. About 14 ps of that comes from the gates (DR11)
+       and about 17 ps from the drains, where the start is carried by the load
+       current and the end is driven against it. Three redesigns of the last
+       drivers and a chain pair with a passive delay did not hold the width
+       (``doc/failures.rst`` 2.18 to 2.22).
+     - bench lastdrv at every corner; rows hd3_bt, hd3_dect and function
+       (open, in ``signoff/pending``)
+   * - R4-3
+     - Supply current is 60.9 mA at tt against 35 mA.
+     - serious
+     - Not fixed. Drivers at fanout 3 to 4 brought the stage and its chains
+       from 36.6 to 25.6 mA in the deck, but widened the slow-corner zero
+       states to 103 to 105 degrees (``doc/failures.rst`` 2.21). FIXIDD
+     - row idd_bt (open)
+   * - R4-4
+     - dead_min is -19 ps at tt and -36 ps at ss_cold, which shorts vdd_pa to
+       vss through the zero pair at every handover.
+     - serious
+     - Not fixed with the stage of the first cut. It is printed by both peak
+       benches.
+     - dead_min_ps printed by peak_bt and peak_dect
+   * - R4-5
+     - In the zero state both drains sit near 0.8 V at tt, not at VDD/2.
+     - moderate
+     - Not fixed. The zero gates draw their channel charge from the drains as
+       they rise, and zmid, charged to vbst less a threshold, shares into the
+       drains. Keepers cannot restore 1.3 pF within a 68 ps zero state.
+     - zero_cm_mv printed by peak_bt and peak_dect
+   * - R4-6
+     - The primary load is 173 to 196 ohm at 32 to 49 degrees from resistive.
+     - serious
+     - Those figures were taken at the transformer primary, behind the series
+       capacitors. At the drains the old network gave 148 to 164 ohm in the
+       2.44 GHz range. The retuned combiner gives 126 to 134 ohm within
+       12.7 degrees at every corner and band edge, with 0.67 to 0.70
+       efficiency, and its base capacitor closes the secondary loop in series.
+     - bench combiner_ac; load_a_ohm and load_a_deg, now at the drains,
+       printed by the peak benches; rows pout_bt and pout_dect
+   * - R4-7
+     - vbst has an 800 pF reservoir, about 0.53 mm2 of cap_cmim.
+     - moderate
+     - FIXRES
+     - bench vboost_load; rows vbst_idle and vbst_load
+   * - R4-8
+     - Branch skew sigma is 1.46 degrees against 1.5 over 30 samples, which
+       estimate a sigma to about 13%.
+     - moderate
+     - FIXSKEW
+     - row skew_sigma; ``make mismatch``
+   * - R4-9
+     - hd3_dect is -25.3 dBc at tt and -25.0 dBc at 1.881 GHz.
+     - moderate
+     - The retuned combiner gives -26.5 dBc at tt (peak_dect). The band edges
+       of the network are covered by combiner_ac. The stage width drift
+       (R4-2) is what is left.
+     - row hd3_dect
+   * - DR11
+     - A zero state starts on a zero switch turning on from vbst and ends on
+       an up and a down switch turning on from vdd. Their offset moves by 21
+       to 44 ps over the corners.
+     - serious
+     - Tried: zero gates charged from vdd first, and paths with one
+       NMOS-driven and one PMOS-driven stage to every turn-on. The gate part
+       of the offset was reduced, but the drain part remained
+       (``doc/failures.rst`` 2.19 to 2.21). Not fixed.
+     - bench lastdrv at every corner; rows hd3_bt and hd3_dect (open)
+   * - DR12
+     - Width error and extra zero-path resistance add in the third harmonic.
+     - serious
+     - Budgeted together. The pair is kept at 195 um (0.87 to 1.20 times up
+       plus down).
+     - rows hd3_bt and hd3_dect
+   * - DR13
+     - A zero pair of twice up plus down bends the law 0.6 to 0.8 dB under
+       cos(theta/2) at 157 degrees, and func stopped at 150 degrees.
+     - serious
+     - func runs 0, 60, 120, 150 and 157 degrees. The pair stays 0.87 to 1.20
+       times up plus down.
+     - rows function_tt and function
+   * - DR14
+     - Each zero-gate pull-up is one PMOS from vbst, so it holds vbst across
+       the off device (1.44 V at 1.32 V, more after a burst).
+     - serious
+     - FIXDR14
+     - rows vbst_ds_bt and vbst_ds_dect at ff_cold; ``make crossed`` (ss at
+       1.32 V)
+   * - DR15
+     - A 60 mV rule written per drain cannot hold, because the load current
+       through half the pair moves each drain 93 to 106 mV from the common
+       mode.
+     - moderate
+     - The rule holds the common mode (out_a + out_b)/2 in mid-zero.
+     - zero_cm_mv printed by peak_bt and peak_dect
+   * - DR16
+     - func took about 7 CPU minutes for four angles of 11 ns.
+     - moderate
+     - Each angle of func stops at 5.5 ns and is measured over fewer periods.
+     - CPU time of every bench, recorded with the CI run in runs/

@@ -215,6 +215,23 @@ unless a note names a recorded run.
   follow the drive speed, such as a loop that senses the zero state at the
   drains and trims the delay of the t2 and c2 chains. It is not built.
 
+2.22 Chain pair with a passive delay
+  The end of a zero state follows the transistor speed and its start does
+  not, so a pair of chains was tried in which the t1 and c1 chains carry two
+  sections of an inverter loaded by a resistor to vmid (a small copy of a
+  switch turning on against the load current) and the t2 and c2 chains two
+  sections of an inverter driving a cap_cmim through an rppd. The passive
+  delay grows only 1.21 times from tt to the ss corners against about 1.55
+  times for the transistor delay, so about 80 ps of each would cancel the
+  35 to 40 ps drift. The transistor sections alone took 249 ps at tt,
+  384 ps at ss_hot and 170 ps at ff_cold (scratch deck), and the RC sections
+  did not settle within the 205 ps half period (their nodes swung 0.24 to
+  0.58 V and the chain output stayed low). Settling needs about 30 ps per
+  section, which makes the passive share of each section too small, so the
+  scheme was dropped. The first-cut zero driver with a strong vdd
+  pre-charge added ahead of a 12 um vbst pull-up, behind four-stage chains,
+  gave 62.9, 83.2 and 51.9 degrees at tt, ss_hot and ff_cold, no better.
+
 3 Measurements
 ==============
 
