@@ -5,7 +5,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: check test signoff peak bench record results
+.PHONY: check test signoff peak bench record results crossed mismatch
 
 check: test signoff
 
@@ -33,3 +33,11 @@ record:
 
 results:
 	python3 doc/results.py signoff/skyvane.toml runs/$(RUN).csv --run runs/$(RUN).txt
+
+# ---------------------------------------------------------------- outside CI
+# Each records its figures, failures too, in runs/ with the command lines and CPU times.
+crossed:
+	python3 -m skyvane.crossed
+
+mismatch:
+	python3 -m skyvane.mismatch

@@ -269,7 +269,8 @@ def edge_delays(t, a, a_level, a_edge, b, b_level, b_edge, freq, periods):
     return numpy.array(delays)
 
 
-def zero_state_deg(t, vdiff, freq, periods, level):
+def _zero_states(t, vdiff, freq, periods, level):
+    """Width and middle in s of every zero state in the window, checked to be two a period."""
     t, (vdiff,) = _vectors(t, vdiff)
     periods = _whole(periods, "periods", 1)
     level = _real(level, "level")
@@ -295,13 +296,28 @@ def zero_state_deg(t, vdiff, freq, periods, level):
 
     # Join the piece cut at the window end to the one cut at its start, because the
     # window holds whole periods of a periodic record.
-    widths = [end - begin for begin, end in intervals]
+    states = [(begin, end - begin) for begin, end in intervals]
     if len(intervals) > 1 and intervals[0][0] == start and intervals[-1][1] == stop:
-        widths[0] += widths.pop()
+        begin, width = states.pop()
+        states[0] = (begin, width + states[0][1])
 
-    if len(widths) != 2 * periods:
-        raise MeasureError(f"{len(widths)} zero states in {periods} periods, expected {2 * periods}")
+    if len(states) != 2 * periods:
+        raise MeasureError(f"{len(states)} zero states in {periods} periods, expected {2 * periods}")
+    widths = numpy.array([width for _, width in states])
+    middles = numpy.array([begin + width / 2 for begin, width in states])
+    middles = numpy.where(middles > stop, middles - (stop - start), middles)
+    return widths, middles
+
+
+def zero_state_deg(t, vdiff, freq, periods, level):
+    widths, _ = _zero_states(t, vdiff, freq, periods, level)
     return float(numpy.mean(widths) * freq * 360.0)
+
+
+def zero_state_middles(t, vdiff, freq, periods, level):
+    """Times in s of the middle of every zero state in the window, in time order."""
+    _, middles = _zero_states(t, vdiff, freq, periods, level)
+    return numpy.sort(middles)
 
 
 # ---------------------------------------------------------------- stress

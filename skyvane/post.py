@@ -116,7 +116,7 @@ def gate(table, branch, name):
 
 def peak_vectors():
     """Every vector the peak figures read, in the spelling of the deck's wrdata line."""
-    names = ["v(rfout)", "v(xdut.vbst)", *SUPPLY_CURRENTS]
+    names = ["v(rfout)", "v(xdut.vbst)", "v(xdut.vmid)", *SUPPLY_CURRENTS]
     names += [name for pair in DRAINS.values() for name in pair]
     names += [name for triple in PRIMARIES.values() for name in triple]
     gates = {net for handover in HANDOVERS for net in handover[::2]}
@@ -148,6 +148,19 @@ def dead_times(table, freq, vdd):
     return np.asarray(found)
 
 
+def zero_level(table, freq, vdd):
+    """Worst common mode of the drains less vmid, in V, in the middle of every zero state."""
+    t = column(table, "time")
+    vmid = column(table, "v(xdut.vmid)")
+    found = []
+    for plus, minus in DRAINS.values():
+        out_a, out_b = column(table, plus), column(table, minus)
+        middles = measure.zero_state_middles(t, out_a - out_b, freq, PERIODS, vdd / 2)
+        common = (out_a + out_b) / 2 - vmid
+        found.extend(np.abs(np.interp(middles, t, common)))
+    return measure.worst(found, "max")
+
+
 def voltage(table, net):
     return np.zeros_like(column(table, "time")) if net == "0" else column(table, f"v({net})")
 
@@ -170,6 +183,8 @@ def peak(table, freq, vdd, notes=None):
     pout_w = abs(out) ** 2 / (2 * LOAD_OHM)
     figures["pout_dbm"] = 10 * math.log10(pout_w / 1e-3)
 
+    # The series capacitor carries the primary current, so one current serves
+    # for the load at the drains and at the primary.
     primary_w = 0.0
     for branch, (plus, minus, current) in PRIMARIES.items():
         v = column(table, plus) - column(table, minus)
@@ -177,9 +192,14 @@ def peak(table, freq, vdd, notes=None):
         power = measure.fundamental_power(t, v, i, freq, PERIODS)
         if power <= 0:
             raise PostError(f"branch {branch} takes no power from its primary ({power:.3g} W)")
-        impedance = measure.phasor(t, v, freq, PERIODS) / measure.phasor(t, i, freq, PERIODS)
-        figures[f"load_{branch}_ohm"] = abs(impedance)
-        figures[f"load_{branch}_deg"] = math.degrees(np.angle(impedance))
+        current_phasor = measure.phasor(t, i, freq, PERIODS)
+        drain_plus, drain_minus = DRAINS[branch]
+        drains = column(table, drain_plus) - column(table, drain_minus)
+        for name, voltage_phasor in (("load", measure.phasor(t, drains, freq, PERIODS)),
+                                     ("prim", measure.phasor(t, v, freq, PERIODS))):
+            impedance = voltage_phasor / current_phasor
+            figures[f"{name}_{branch}_ohm"] = abs(impedance)
+            figures[f"{name}_{branch}_deg"] = math.degrees(np.angle(impedance))
         primary_w += power
     drain_w = -vdd * sum(measure.mean(t, column(table, name), freq, PERIODS) for name in DRAIN_SUPPLIES)
     figures["eff_pct"] = 100 * primary_w / drain_w
@@ -201,6 +221,10 @@ def peak(table, freq, vdd, notes=None):
             figures[f"zero_{branch}_deg"] = measure.zero_state_deg(t, vdiff, freq, PERIODS, vdd / 2)
         except measure.MeasureError as error:
             notes.append(f"zero_{branch}_deg not measured: {error}")
+    try:
+        figures["zero_cm_mv"] = 1e3 * zero_level(table, freq, vdd)
+    except measure.MeasureError as error:
+        notes.append(f"zero_cm_mv not measured: {error}")
     try:
         dead = dead_times(table, freq, vdd)
         figures["dead_min_ps"] = measure.worst(dead, "min") * 1e12

@@ -236,6 +236,35 @@ def test_zero_state_count():
         measure.zero_state_deg(t, three_a_period, FREQ, 2, 0.5)
 
 
+@pytest.mark.parametrize("delay_deg", [0.0, 100.0])
+def test_zero_state_middles(delay_deg):
+    t, v = three_level(6, edge_deg=8.0, delay_deg=delay_deg)
+    middles = measure.zero_state_middles(t, v, FREQ, 4, 0.5)
+    start = t[-1] - 4 * PERIOD
+    phases = numpy.sort((middles - start) / PERIOD * 360.0)
+    expected = numpy.sort([(centre + delay_deg + 360.0 * k - (start / PERIOD * 360.0)) % 1440.0
+                           for centre in (150.0, 330.0) for k in range(8)])
+    expected = numpy.unique(numpy.round(expected, 9))
+    numpy.testing.assert_allclose(phases, expected, atol=1e-6)
+
+
+def test_zero_state_middle_of_a_cut_state():
+    # the window starts and ends 24 degrees into the zero state centred on 330 degrees
+    t, v = three_level(5, edge_deg=8.0)
+    keep = t <= 4.9 * PERIOD
+    middles = measure.zero_state_middles(t[keep], v[keep], FREQ, 3, 0.5)
+    start = 1.9 * PERIOD
+    inside = (middles - start) / PERIOD * 360.0
+    numpy.testing.assert_allclose(numpy.sort(inside % 360.0), [6.0] * 3 + [186.0] * 3, atol=1e-6)
+    assert numpy.all((middles >= start) & (middles <= 4.9 * PERIOD))
+
+
+def test_zero_state_middles_need_two_a_period():
+    t = fine_time(4)
+    with pytest.raises(MeasureError):
+        measure.zero_state_middles(t, numpy.sin(2 * math.pi * 1.5 * FREQ * t), FREQ, 2, 0.5)
+
+
 # ---------------------------------------------------------------- stress
 def test_stress_terminals():
     phase = numpy.linspace(0, 2 * math.pi, 401)

@@ -71,17 +71,17 @@ def devices(monkeypatch):
     monkeypatch.setattr(post, "VBOOST_DEVICES", [("zd", "zg", "zs", "bb")])
 
 
-def peak_table(hd3_a=0.1, hd3_b=0.05, dead_a=5e-12, dead_b=8e-12, current_sign=1.0):
+def peak_table(hd3_a=0.1, hd3_b=0.05, dead_a=5e-12, dead_b=8e-12, current_sign=1.0, common_a=0.0, common_b=0.0):
     t = timebase()
     w = 2 * math.pi * FREQ
     table = {"time": t}
     table["v(rfout)"] = 1.0 * np.cos(w * t)
 
-    for branch, hd3, dead in (("a", hd3_a, dead_a), ("b", hd3_b, dead_b)):
+    for branch, hd3, dead, common in (("a", hd3_a, dead_a, common_a), ("b", hd3_b, dead_b, common_b)):
         fundamental = 4 / math.pi * math.cos(math.radians(30)) * VDD
         vdiff = three_level(t, VDD) + hd3 * fundamental * np.cos(3 * w * t + 0.3)
-        table[f"v(xdut.{branch}1)"] = VDD / 2 + vdiff / 2
-        table[f"v(xdut.{branch}2)"] = VDD / 2 - vdiff / 2
+        table[f"v(xdut.{branch}1)"] = VDD / 2 + common + vdiff / 2
+        table[f"v(xdut.{branch}2)"] = VDD / 2 + common - vdiff / 2
         table[f"v(xdut.xcomb.p{branch}1)"] = 0.6 * np.cos(w * t)
         table[f"v(xdut.xcomb.p{branch}2)"] = -0.6 * np.cos(w * t)
         table[f"l.xdut.xcomb.lp{branch}#branch"] = current_sign * 0.01 * np.cos(w * t - math.radians(20))
@@ -112,8 +112,12 @@ def test_peak_known_figures(devices):
     assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
     primary = 2 * 0.5 * 1.2 * 0.01 * math.cos(math.radians(20))
     assert figures["eff_pct"] == pytest.approx(100 * primary / (VDD * 10.2e-3), rel=1e-3)
-    assert figures["load_a_ohm"] == pytest.approx(120, rel=1e-3)
-    assert figures["load_b_deg"] == pytest.approx(20, abs=0.05)
+    # drains: fundamental 1.103 VDD centred on 120 degrees, current 10 mA at 20 degrees
+    assert figures["load_a_ohm"] == pytest.approx(4 / math.pi * math.cos(math.radians(30)) * VDD / 0.01, rel=1e-3)
+    assert figures["load_b_deg"] == pytest.approx(-100, abs=0.05)
+    assert figures["prim_a_ohm"] == pytest.approx(120, rel=1e-3)
+    assert figures["prim_b_deg"] == pytest.approx(20, abs=0.05)
+    assert figures["zero_cm_mv"] == pytest.approx(0, abs=0.01)
     assert figures["hd3_dbc"] == pytest.approx(-20, abs=0.1)
     assert figures["zero_a_deg"] == pytest.approx(60, abs=0.5)
     assert figures["idd_ma"] == pytest.approx(15.2, rel=1e-6)
@@ -148,6 +152,97 @@ def test_peak_missing_column_fails(devices):
     del table["i(vdd_mid)"]
     with pytest.raises(post.PostError):
         post.peak(table, FREQ, VDD)
+
+
+def drain_load_table(lag_deg):
+    """Drains whose fundamental lags the primary current by lag_deg, with the primary at 20 degrees."""
+    table = peak_table()
+    t = table["time"]
+    w = 2 * math.pi * FREQ
+    for branch in ("a", "b"):
+        vdiff = 1.5 * np.cos(w * t - math.radians(20 + lag_deg))
+        table[f"v(xdut.{branch}1)"] = VDD / 2 + vdiff / 2
+        table[f"v(xdut.{branch}2)"] = VDD / 2 - vdiff / 2
+        table[f"l.xdut.xcomb.lp{branch}#branch"] = 0.01 * np.cos(w * t - math.radians(20))
+    return table
+
+
+@pytest.mark.parametrize("lag_deg", [15.0, -15.0])
+def test_peak_drain_load_sign(devices, lag_deg):
+    figures = post.peak(drain_load_table(lag_deg), FREQ, VDD, [])
+    assert figures["load_a_ohm"] == pytest.approx(150, rel=1e-4)
+    assert figures["load_a_deg"] == pytest.approx(-lag_deg, abs=0.01)
+    assert figures["prim_a_deg"] == pytest.approx(20, abs=0.01)
+
+
+def zero_level_table(common_a, common_b, vmid=0.59):
+    """Drains of both branches with a common mode common_x(t) over vmid, zero states centred on 120 and 300 deg."""
+    t = timebase()
+    table = {"time": t, "v(xdut.vmid)": np.full_like(t, vmid)}
+    for branch, common in (("a", common_a), ("b", common_b)):
+        vdiff = three_level(t - PERIOD / 4, VDD)
+        table[f"v(xdut.{branch}1)"] = vmid + common(t) + vdiff / 2
+        table[f"v(xdut.{branch}2)"] = vmid + common(t) - vdiff / 2
+    return table
+
+
+def swing(offset, amplitude):
+    """offset + amplitude in the middle of the first zero state, offset - amplitude in the second."""
+    return lambda t: offset + amplitude * np.cos(2 * math.pi * FREQ * t - math.radians(120))
+
+
+@pytest.mark.parametrize("amplitude", [0.03, -0.03])
+def test_zero_level_worst_zero_state(amplitude):
+    table = zero_level_table(swing(0.02, amplitude), swing(0.0, 0.01))
+    assert post.zero_level(table, FREQ, VDD) == pytest.approx(0.05, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(0.04, -0.07), (-0.07, 0.04)])
+def test_zero_level_worst_branch(first, second):
+    table = zero_level_table(swing(first, 0.0), swing(second, 0.0))
+    assert post.zero_level(table, FREQ, VDD) == pytest.approx(0.07, abs=1e-4)
+
+
+def test_zero_level_worst_period():
+    # one period of the measured window sits 80 mV high through its second zero state
+    bump_at = (20 + 300 / 360) * PERIOD
+    table = zero_level_table(lambda t: np.where(abs(t - bump_at) < 0.25 * PERIOD, 0.08, 0.01), swing(0.0, 0.0))
+    assert post.zero_level(table, FREQ, VDD) == pytest.approx(0.08, abs=1e-4)
+
+
+def test_zero_level_against_vmid_not_half_vdd():
+    table = zero_level_table(swing(0.0, 0.0), swing(0.0, 0.0), vmid=0.65)
+    assert post.zero_level(table, FREQ, VDD) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_zero_level_missing_vmid_fails():
+    table = zero_level_table(swing(0.0, 0.0), swing(0.0, 0.0))
+    del table["v(xdut.vmid)"]
+    with pytest.raises(post.PostError):
+        post.zero_level(table, FREQ, VDD)
+
+
+def test_zero_level_garbled_drain_fails():
+    table = zero_level_table(swing(0.0, 0.0), swing(0.0, 0.0))
+    table["v(xdut.b2)"][100] = math.nan
+    with pytest.raises(measure.MeasureError):
+        post.zero_level(table, FREQ, VDD)
+
+
+def test_peak_zero_level_figure(devices):
+    figures = post.peak(peak_table(common_a=0.03, common_b=-0.045), FREQ, VDD)
+    assert figures["zero_cm_mv"] == pytest.approx(45, abs=0.1)
+
+
+def test_peak_without_zero_states_leaves_a_note(devices):
+    table = peak_table()
+    t = table["time"]
+    table["v(xdut.a1)"] = VDD / 2 + 0.55 * np.sign(np.cos(2 * math.pi * FREQ * t))
+    table["v(xdut.a2)"] = VDD - table["v(xdut.a1)"]
+    notes = []
+    figures = post.peak(table, FREQ, VDD, notes)
+    assert "zero_cm_mv" not in figures
+    assert any(note.startswith("zero_cm_mv not measured") for note in notes)
 
 
 # ---------------------------------------------------------------- outphasing law
