@@ -18,7 +18,9 @@ SKEW_PERIODS  = 8
 SENSE_V       = 0.4       # gate drive taken as a switch's threshold for dead time
 HALT_WINDOW_S = 20e-9
 VBST_ABOVE_MID = 0.78     # vbst regulation target above VDD/2, V
-FUNC_ANGLES   = (0, 60, 120, 150)
+FUNC_ANGLES   = (0, 60, 120, 150, 157)
+FUNC_PERIODS  = 6
+FUNC_SETTLE_S = 3e-9      # output settled from this time on, en rising at 0.5 ns
 
 # ---------------------------------------------------------------- probed nets
 DRAINS = {"a": ("v(xdut.a1)", "v(xdut.a2)"), "b": ("v(xdut.b1)", "v(xdut.b2)")}
@@ -250,7 +252,10 @@ def law(tables, freq):
     amplitude = {}
     for theta, table in tables.items():
         t = column(table, "time")
-        amplitude[theta] = abs(measure.phasor(t, column(table, "v(rfout)"), freq, PERIODS))
+        if t[-1] - FUNC_PERIODS / freq < FUNC_SETTLE_S:
+            raise PostError(f"the run at {theta} deg ends at {t[-1]:.4g} s, so its last {FUNC_PERIODS} periods "
+                            f"start before the output settles at {FUNC_SETTLE_S:.3g} s")
+        amplitude[theta] = abs(measure.phasor(t, column(table, "v(rfout)"), freq, FUNC_PERIODS))
     figures, errors = {}, []
     for theta in FUNC_ANGLES:
         gain_db = 20 * math.log10(amplitude[theta] / amplitude[0])

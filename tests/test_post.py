@@ -246,25 +246,38 @@ def test_peak_without_zero_states_leaves_a_note(devices):
 
 
 # ---------------------------------------------------------------- outphasing law
-def law_tables(off_theta, off_db):
-    t = timebase()
+def law_tables(off_theta, off_db, periods=24, early_gain=1.0):
+    """Output of every angle on cos(theta/2), one angle off by off_db, the early part of each run scaled by early_gain."""
+    t = timebase(periods)
+    early = np.where(t < t[-1] - post.FUNC_PERIODS * PERIOD, early_gain, 1.0)
     tables = {}
     for theta in post.FUNC_ANGLES:
         gain = math.cos(math.radians(theta) / 2) * 10 ** ((off_db if theta == off_theta else 0) / 20)
-        tables[theta] = {"time": t, "v(rfout)": 0.9 * gain * np.cos(2 * math.pi * FREQ * t + 0.4)}
+        tables[theta] = {"time": t, "v(rfout)": 0.9 * gain * early * np.cos(2 * math.pi * FREQ * t + 0.4)}
     return tables
 
 
-@pytest.mark.parametrize("off_theta", [60, 150])
-def test_law_error_at_either_end(off_theta):
-    figures = post.law(law_tables(off_theta, 0.3), FREQ)
+@pytest.mark.parametrize("off_theta, off_db", [(60, 0.3), (157, 0.3), (157, -0.3)])
+def test_law_error_at_either_end(off_theta, off_db):
+    figures = post.law(law_tables(off_theta, off_db), FREQ)
     assert figures["law_err_db"] == pytest.approx(0.3, abs=0.01)
-    assert figures["out_150_db"] == pytest.approx(20 * math.log10(math.cos(math.radians(75))) + (0.3 if off_theta == 150 else 0), abs=0.01)
+    expected = 20 * math.log10(math.cos(math.radians(78.5))) + (off_db if off_theta == 157 else 0)
+    assert figures["out_157_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_law_reads_only_the_settled_periods():
+    figures = post.law(law_tables(150, 0.2, periods=14, early_gain=2.0), FREQ)
+    assert figures["law_err_db"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_law_record_ending_before_settling_fails():
+    with pytest.raises(post.PostError):
+        post.law(law_tables(60, 0.3, periods=12), FREQ)
 
 
 def test_law_missing_angle_fails():
     tables = law_tables(60, 0.3)
-    del tables[120]
+    del tables[157]
     with pytest.raises(post.PostError):
         post.law(tables, FREQ)
 
