@@ -34,16 +34,6 @@ def start(argv, log):
     return process, stream
 
 
-def finish(argv, process, stream, log):
-    # wait4 gives this command's own CPU time with that of every process it waited for,
-    # so two commands can run at once and each keeps its own figure.
-    _, code, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(code)
-    stream.close()
-    output = Path(log).read_text(encoding="utf-8", errors="replace")
-    return Run(argv, process.returncode, output, usage.ru_utime + usage.ru_stime)
-
-
 def run_all(commands, parallel=2):
     """Run (argv, log) pairs, at most parallel at once, and return their Runs in order."""
     if parallel < 1:
@@ -53,10 +43,19 @@ def run_all(commands, parallel=2):
     while waiting or running:
         while waiting and len(running) < parallel:
             index, (argv, log) = waiting.pop(0)
-            running[index] = (argv, log, *start(argv, log))
-        index = next(iter(running))
-        argv, log, process, stream = running.pop(index)
-        done[index] = finish(argv, process, stream, log)
+            process, stream = start(argv, log)
+            running[process.pid] = (index, argv, log, process, stream)
+
+        # wait4 gives a command's own CPU time with that of every process it waited
+        # for, so two commands can run at once and each keeps its own figure.
+        pid, code, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        index, argv, log, process, stream = running.pop(pid)
+        process.returncode = os.waitstatus_to_exitcode(code)
+        stream.close()
+        output = Path(log).read_text(encoding="utf-8", errors="replace")
+        done[index] = Run(argv, process.returncode, output, usage.ru_utime + usage.ru_stime)
     return [done[index] for index in range(len(commands))]
 
 

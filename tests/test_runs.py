@@ -67,6 +67,24 @@ def test_run_all_keeps_order_and_status(tmp_path):
     assert all(run.cpu_s >= 0 for run in done)
 
 
+def test_run_all_runs_at_most_parallel_at_once(tmp_path):
+    # each command holds a lock file while it runs and fails if it finds another two
+    hold = ("import pathlib, sys, time\n"
+            "folder = pathlib.Path(sys.argv[1])\n"
+            "mine = folder / sys.argv[2]\n"
+            "mine.touch()\n"
+            "time.sleep(0.2)\n"
+            "count = len(list(folder.glob('*.lock')))\n"
+            "mine.unlink()\n"
+            "sys.exit(count > 2)\n")
+    folder = tmp_path / "locks"
+    folder.mkdir()
+    commands = [([sys.executable, "-c", hold, str(folder), f"{n}.lock"], tmp_path / f"{n}.log") for n in range(5)]
+    assert [run.status for run in runs.run_all(commands, 2)] == [0] * 5
+    with pytest.raises(runs.RunError):
+        runs.run_all(commands, 0)
+
+
 def test_run_all_counts_cpu_of_each_command(tmp_path):
     spin = "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"
     commands = [([sys.executable, "-c", spin], tmp_path / "spin.log"), ([sys.executable, "-c", "pass"], tmp_path / "idle.log")]
