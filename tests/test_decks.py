@@ -30,3 +30,18 @@ def test_control_list_rejects_a_deck_without_it():
     except AssertionError:
         return
     raise AssertionError("a deck without the list was accepted")
+
+
+def test_func_writes_every_angle_the_law_reads():
+    deck = (BENCH / "func.sp").read_text()
+    for theta in post.FUNC_ANGLES:
+        assert f"wrdata func_{theta}.dat v(rfout)" in deck
+        assert theta == 0 or f"alterparam theta={theta}" in deck
+
+
+def test_func_runs_past_settling_and_its_window():
+    deck = (BENCH / "func.sp").read_text()
+    match = re.search(r"^\.tran\s+\S+\s+([\d.]+)n\b", deck, re.M)
+    assert match, "no .tran line with a stop time in ns"
+    stop = float(match[1]) * 1e-9
+    assert stop - post.FUNC_PERIODS / 2.44e9 >= post.FUNC_SETTLE_S
