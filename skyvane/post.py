@@ -18,7 +18,9 @@ SKEW_PERIODS  = 8
 SENSE_V       = 0.4       # gate drive taken as a switch's threshold for dead time
 HALT_WINDOW_S = 20e-9
 VBST_ABOVE_MID = 0.78     # vbst regulation target above VDD/2, V
-FUNC_ANGLES   = (0, 60, 120, 150)
+FUNC_ANGLES   = (0, 60, 120, 150, 157)
+FUNC_PERIODS  = 6
+FUNC_SETTLE_S = 3e-9      # output settled from this time on, en rising at 0.5 ns
 
 # ---------------------------------------------------------------- probed nets
 DRAINS = {"a": ("v(xdut.a1)", "v(xdut.a2)"), "b": ("v(xdut.b1)", "v(xdut.b2)")}
@@ -116,7 +118,7 @@ def gate(table, branch, name):
 
 def peak_vectors():
     """Every vector the peak figures read, in the spelling of the deck's wrdata line."""
-    names = ["v(rfout)", "v(xdut.vbst)", *SUPPLY_CURRENTS]
+    names = ["v(rfout)", "v(xdut.vbst)", "v(xdut.vmid)", *SUPPLY_CURRENTS]
     names += [name for pair in DRAINS.values() for name in pair]
     names += [name for triple in PRIMARIES.values() for name in triple]
     gates = {net for handover in HANDOVERS for net in handover[::2]}
@@ -148,6 +150,19 @@ def dead_times(table, freq, vdd):
     return np.asarray(found)
 
 
+def zero_level(table, freq, vdd):
+    """Worst common mode of the drains less vmid, in V, in the middle of every zero state."""
+    t = column(table, "time")
+    vmid = column(table, "v(xdut.vmid)")
+    found = []
+    for plus, minus in DRAINS.values():
+        out_a, out_b = column(table, plus), column(table, minus)
+        middles = measure.zero_state_middles(t, out_a - out_b, freq, PERIODS, vdd / 2)
+        common = (out_a + out_b) / 2 - vmid
+        found.extend(np.abs(np.interp(middles, t, common)))
+    return measure.worst(found, "max")
+
+
 def voltage(table, net):
     return np.zeros_like(column(table, "time")) if net == "0" else column(table, f"v({net})")
 
@@ -170,6 +185,8 @@ def peak(table, freq, vdd, notes=None):
     pout_w = abs(out) ** 2 / (2 * LOAD_OHM)
     figures["pout_dbm"] = 10 * math.log10(pout_w / 1e-3)
 
+    # The series capacitor carries the primary current, so one current serves
+    # for the load at the drains and at the primary.
     primary_w = 0.0
     for branch, (plus, minus, current) in PRIMARIES.items():
         v = column(table, plus) - column(table, minus)
@@ -177,9 +194,14 @@ def peak(table, freq, vdd, notes=None):
         power = measure.fundamental_power(t, v, i, freq, PERIODS)
         if power <= 0:
             raise PostError(f"branch {branch} takes no power from its primary ({power:.3g} W)")
-        impedance = measure.phasor(t, v, freq, PERIODS) / measure.phasor(t, i, freq, PERIODS)
-        figures[f"load_{branch}_ohm"] = abs(impedance)
-        figures[f"load_{branch}_deg"] = math.degrees(np.angle(impedance))
+        current_phasor = measure.phasor(t, i, freq, PERIODS)
+        drain_plus, drain_minus = DRAINS[branch]
+        drains = column(table, drain_plus) - column(table, drain_minus)
+        for name, voltage_phasor in (("load", measure.phasor(t, drains, freq, PERIODS)),
+                                     ("prim", measure.phasor(t, v, freq, PERIODS))):
+            impedance = voltage_phasor / current_phasor
+            figures[f"{name}_{branch}_ohm"] = abs(impedance)
+            figures[f"{name}_{branch}_deg"] = math.degrees(np.angle(impedance))
         primary_w += power
     drain_w = -vdd * sum(measure.mean(t, column(table, name), freq, PERIODS) for name in DRAIN_SUPPLIES)
     figures["eff_pct"] = 100 * primary_w / drain_w
@@ -201,6 +223,10 @@ def peak(table, freq, vdd, notes=None):
             figures[f"zero_{branch}_deg"] = measure.zero_state_deg(t, vdiff, freq, PERIODS, vdd / 2)
         except measure.MeasureError as error:
             notes.append(f"zero_{branch}_deg not measured: {error}")
+    try:
+        figures["zero_cm_mv"] = 1e3 * zero_level(table, freq, vdd)
+    except measure.MeasureError as error:
+        notes.append(f"zero_cm_mv not measured: {error}")
     try:
         dead = dead_times(table, freq, vdd)
         figures["dead_min_ps"] = measure.worst(dead, "min") * 1e12
@@ -226,7 +252,10 @@ def law(tables, freq):
     amplitude = {}
     for theta, table in tables.items():
         t = column(table, "time")
-        amplitude[theta] = abs(measure.phasor(t, column(table, "v(rfout)"), freq, PERIODS))
+        if t[-1] - FUNC_PERIODS / freq < FUNC_SETTLE_S:
+            raise PostError(f"the run at {theta} deg ends at {t[-1]:.4g} s, so its last {FUNC_PERIODS} periods "
+                            f"start before the output settles at {FUNC_SETTLE_S:.3g} s")
+        amplitude[theta] = abs(measure.phasor(t, column(table, "v(rfout)"), freq, FUNC_PERIODS))
     figures, errors = {}, []
     for theta in FUNC_ANGLES:
         gain_db = 20 * math.log10(amplitude[theta] / amplitude[0])
