@@ -232,6 +232,21 @@ unless a note names a recorded run.
   pre-charge added ahead of a 12 um vbst pull-up, behind four-stage chains,
   gave 62.9, 83.2 and 51.9 degrees at tt, ss_hot and ff_cold, no better.
 
+2.23 Wider input buffers and splitter for branch skew
+  With every device of the input buffers and the splitter twice as wide,
+  the branch skew over the 30 fixed seeds was 1.48 degrees at tt against
+  1.46 before, while the supply current rose by 6.4 mA and the zero states
+  at tt widened from 61.5 to 65.8 degrees (signoff sim, schematic). The skew
+  comes from the chains and the stage, so the change was undone.
+
+2.24 Overlap at the handovers
+  dead_min_ps is negative in every peak run of the first-cut stage: -19 ps
+  at tt, -36 ps at ss_cold and -9 to -35 ps at the crossed corners. The zero
+  gate starts to rise before the outgoing up switch is off. Each redesign of
+  2.19 to 2.21 moved the overlap between handovers without removing it at
+  every corner. It is printed, not judged, and stays open with the width
+  drift of 2.18.
+
 3 Measurements
 ==============
 
