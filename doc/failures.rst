@@ -382,3 +382,38 @@ unless a note names a recorded run.
   DC threshold within 8 mV of the target and leaves 46 mV for both. The
   margin stays small until the idle burst or the vmid gain of the shift is
   reduced.
+
+4.17 Leaner pump with a 200 pF reservoir, not taken
+  A second pump was built: two 3 pF flying capacitors, switch gates that
+  swing only 0 to vdd, a comparator that samples over a whole half of the
+  divided clock and is cleared before every window, a bleed of 150 uA
+  while no transfer is asked for, and a 200 pF reservoir. It held vbst
+  within 20 to 32 mV under the zero-gate load and kept every vbst-domain
+  device under 1.53 V of oxide and 1.27 V drain-source at the four corners
+  (its own load bench). It did not reach the other aims. The pump input was
+  2.5 to 3.0 times its output (2.6 at tt, the bleed included), an idle burst
+  lifted vbst 31 mV at tt and ff_cold, and the start-up bench still took
+  8 to 11 CPU minutes. Its idle error of 30 to 33 mV sits at the edge of the
+  2% band of the start-up figure, so vbst left the band again near the end
+  of every record and the settling time followed the record length (345 ns
+  at tt and 355 ns at ss_cold in a 360 ns run, and a failed figure at
+  ss_cold in one run). On the way, eight faults were met and mended: a
+  comparator window too short to resolve, 400 ps sequencing edges, a
+  multiplexer fed from the flip-flop's inner node, a latch that held an
+  unresolved decision and ran vbst to 1.45 V at ss_hot, a flip-flop clocked
+  before late decisions, a window that never opened at ss_hot, a bottom
+  plate lifted 0.3 V by its recharge current, and vbst stuck 37 mV high
+  after the vmid overshoot, which the bleed fixed. Because the start-up
+  figure would rest on the record length, the first-cut pump is kept, and
+  the 800 pF reservoir, the pump ratio and the burst stay open.
+
+4.18 Mid-rail buffer start-up
+  vmid stays at ground for 50 ns at tt and about 100 ns at ss_cold after
+  mid_en, while the error amplifier output slews its Miller capacitor and
+  the follower gates with a 7 uA tail, and then overshoots by up to 23 mV at
+  ss_cold (scratch deck of the buffer and two stages). Presetting the
+  amplifier output removed the dead time but left 14 to 40 mV of overshoot
+  that took over 100 ns to recover, and a faster reference, twice the bias
+  or half the degeneration each gave 30 to 40 mV. Holding vmid at VDD/2
+  with a divider while disabled let the PMOS follower pull vmid 66 mV low at
+  enable. None was kept, so the start-up bench must run about 400 ns.
