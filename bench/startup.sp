@@ -26,6 +26,11 @@ xbst     clk      mid_en   vbst     vmid     vdd      0        vboost
 * The run ends at 400 ns. The slowest settling is that of vmid at the ss
 * corners, about 300 ns from mid_en, where the buffer overshoots by 20 to
 * 27 mV and vbst follows it up and back down.
+* The rails are judged to 1% and 2%, far coarser than the 1e-4 relative
+* tolerance that the drive benches need, so this run relaxes it to the
+* simulator default. That halves its CPU time with the settling figures
+* unchanged within 0.1 ns and 0.1 mV at tt.
+.option reltol=1e-3
 .control
 save v(mid_en) v(vmid) v(vbst)
 tran 50p 400n
