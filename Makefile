@@ -5,7 +5,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: check test signoff peak bench record results crossed mismatch
+.PHONY: check test signoff peak bench record results crossed mismatch lastdrv
 
 check: test signoff
 
@@ -41,3 +41,8 @@ crossed:
 
 mismatch:
 	python3 -m skyvane.mismatch
+
+# zero-state timing of the last drivers at the four corners
+lastdrv:
+	mkdir -p runs
+	signoff sim signoff/skyvane.toml lastdrv --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/lastdrv 2>&1 | tee runs/lastdrv-$(shell date +%F).txt

@@ -28,8 +28,8 @@ xbst     clk      mid_en   vbst     vmid     vdd      0        vboost
 * 27 mV and vbst follows it up and back down.
 * The rails are judged to 1% and 2%, far coarser than the 1e-4 relative
 * tolerance that the drive benches need, so this run relaxes it to the
-* simulator default. That halves its CPU time with the settling figures
-* unchanged within 0.1 ns and 0.1 mV at tt.
+* simulator default. That halves its CPU time, and the figures moved
+* by at most 0.1 ns and 0.1 mV at tt and 6.4 ns and 1.0 mV at ss_cold.
 .option reltol=1e-3
 .control
 save v(mid_en) v(vmid) v(vbst)

@@ -237,27 +237,31 @@ schematic.
        and ff_cold while the other benches shared the 8 cores (1603 s wall
        time, SIGNOFF FAIL).
      - serious
-     - FIXSTARTUP
+     - Every bench run is kept under 6 CPU minutes and its time limit at three
+       times its longest run. func stops each angle at 5.5 ns, and the
+       start-up bench runs at the simulator's default relative tolerance,
+       which halves its CPU time (305 s at tt, 242 s at ss_cold) and moves
+       its figures by at most 6.4 ns and 1.0 mV (ss_cold).
      - CPU time of every bench, recorded with the CI run in runs/
    * - R4-2
      - The zero states are 61 degrees wide at tt, 81 to 92 at the slow corners
        and 51 to 55 at ff_cold.
      - serious
      - Not fixed. The bench lastdrv shows that the end of a zero state lags
-       its start by 1.3 ps at tt, 34.7 ps at ss_hot, 39.9 ps at ss_cold and
-       -10.2 ps at ff_cold. About 14 ps of that comes from the gates (DR11)
-       and about 17 ps from the drains, where the start is carried by the load
-       current and the end is driven against it. Three redesigns of the last
+       its start by 6.7 ps at tt, 39.1 ps at ss_hot, 43.4 ps at ss_cold and
+       -7.5 ps at ff_cold. About 14 ps of the change comes from the gates
+       (DR11) and the rest from the drains, where the start is carried by the
+       load current and the end is driven against it. Three redesigns of the last
        drivers and a chain pair with a passive delay did not hold the width
        (``doc/failures.rst`` 2.18 to 2.22).
-     - bench lastdrv at every corner; rows hd3_bt, hd3_dect and function
-       (open, in ``signoff/pending``)
+     - ``make lastdrv`` (runs/lastdrv-2026-12-20.txt); rows hd3_bt, hd3_dect
+       and function (open, in ``signoff/pending``)
    * - R4-3
      - Supply current is 60.9 mA at tt against 35 mA.
      - serious
      - Not fixed. Drivers at fanout 3 to 4 brought the stage and its chains
        from 36.6 to 25.6 mA in the deck, but widened the slow-corner zero
-       states to 103 to 105 degrees (``doc/failures.rst`` 2.21). FIXIDD
+       states to 103 to 105 degrees (``doc/failures.rst`` 2.21).
      - row idd_bt (open)
    * - R4-4
      - dead_min is -19 ps at tt and -36 ps at ss_cold, which shorts vdd_pa to
@@ -277,29 +281,36 @@ schematic.
      - The primary load is 173 to 196 ohm at 32 to 49 degrees from resistive.
      - serious
      - Those figures were taken at the transformer primary, behind the series
-       capacitors. At the drains the old network gave 148 to 164 ohm in the
-       2.44 GHz range. The retuned combiner gives 126 to 134 ohm within
-       12.7 degrees at every corner and band edge, with 0.67 to 0.70
-       efficiency, and its base capacitor closes the secondary loop in series.
+       capacitors. At the drains the network gives 148 to 164 ohm in the
+       2.44 GHz range and 112 to 135 ohm in the 1.89 GHz range, within 10
+       degrees. A retuned network with 126 to 134 ohm met pout_bt at the slow
+       corners but raised the branch skew over the limit, so it was not kept
+       (``doc/failures.rst`` 1.5 and 1.6).
      - bench combiner_ac; load_a_ohm and load_a_deg, now at the drains,
        printed by the peak benches; rows pout_bt and pout_dect
    * - R4-7
      - vbst has an 800 pF reservoir, about 0.53 mm2 of cap_cmim.
      - moderate
-     - FIXRES
+     - Not fixed. A pump with a 200 pF reservoir held vbst within 32 mV under
+       load, but its idle error sat at the edge of the start-up band, so the
+       settling figure followed the record length, and its input was still
+       2.6 times its output. The first-cut pump is kept
+       (``doc/failures.rst`` 4.17).
      - bench vboost_load; rows vbst_idle and vbst_load
    * - R4-8
      - Branch skew sigma is 1.46 degrees against 1.5 over 30 samples, which
        estimate a sigma to about 13%.
      - moderate
-     - FIXSKEW
+     - Not fixed. Doubling the input buffers and the splitter left the sigma
+       at 1.48 degrees and cost 6.4 mA, so the skew comes from the chains
+       and the stage (``doc/failures.rst`` 2.23).
      - row skew_sigma; ``make mismatch``
    * - R4-9
      - hd3_dect is -25.3 dBc at tt and -25.0 dBc at 1.881 GHz.
      - moderate
-     - The retuned combiner gives -26.5 dBc at tt (peak_dect). The band edges
-       of the network are covered by combiner_ac. The stage width drift
-       (R4-2) is what is left.
+     - Not fixed. The retuned network of R4-6 gave -26.5 dBc at tt but was not
+       kept. The band edges of the network are covered by combiner_ac, and
+       the stage width drift (R4-2) is what is left.
      - row hd3_dect
    * - DR11
      - A zero state starts on a zero switch turning on from vbst and ends on
@@ -328,9 +339,12 @@ schematic.
      - Each zero-gate pull-up is one PMOS from vbst, so it holds vbst across
        the off device (1.44 V at 1.32 V, more after a burst).
      - serious
-     - FIXDR14
+     - Not fixed. The vbst-domain drain-source is 1.49 V at ff_cold on the
+       locked corners, and the crossed case at ss, 1.32 V, -20 C puts 1.548 V
+       across it because the level shift centres vbst only along the locked
+       corners.
      - rows vbst_ds_bt and vbst_ds_dect at ff_cold; ``make crossed`` (ss at
-       1.32 V)
+       1.32 V); row crossed_vbst_level of ``signoff/pending``
    * - DR15
      - A 60 mV rule written per drain cannot hold, because the load current
        through half the pair moves each drain 93 to 106 mV from the common

@@ -1,6 +1,6 @@
 # skyvane
 
-skyvane is a dual-band outphasing Class-D transmit driver on IHP SG13G2 (sg13_lv devices, one 1.2 V rail). It drives 50 ohm at 1.89 GHz (DECT) and 2.44 GHz (Bluetooth EDR). Two constant-envelope branches each take a pair of phases 60 degrees apart and drive a differential three-level Class-D stage. Each drain steps between VDD, VDD/2 and ground, so the differential drain voltage has no third harmonic. The two branches feed the primaries of a series transformer combiner, whose secondaries add in the 50 ohm load, so the output amplitude follows cos(theta/2) of the outphasing angle theta. A cap_cmim bank on the secondary, switched by resistor-biased lv NMOS devices, retunes the combiner between the two ranges.
+skyvane is a dual-band outphasing Class-D transmit driver on IHP SG13G2 (sg13_lv devices, one 1.2 V rail). It drives 50 ohm at 1.89 GHz (DECT) and 2.44 GHz (Bluetooth EDR). Two constant-envelope branches each take a pair of phases 60 degrees apart and drive a differential three-level Class-D stage. Each drain steps between VDD, VDD/2 and ground, so the differential drain voltage has no third harmonic. The two branches feed the primaries of a series transformer combiner, whose secondaries add in the 50 ohm load, so the output amplitude follows cos(theta/2) of the outphasing angle theta. A cap_cmim in series with each primary leg sets the load at each stage's drains to 148 to 164 ohm in the 2.44 GHz range and 112 to 135 ohm in the 1.89 GHz range, within 10 degrees of resistive. A cap_cmim bank on the secondary, switched by resistor-biased lv NMOS devices, retunes the combiner between the two ranges.
 
 ```
  ph1a ph2a                                                   vdd_pa
@@ -81,7 +81,14 @@ The tests (pytest on the measurement code, then `signoff run` on every configura
 make check
 ```
 
-`.ci/run` installs NumPy and pytest where they are missing, runs `make check`, prints `signoff/pending` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. A whole sign-off run with its figures, failures included, is recorded in `runs/` by `make record`, and `make results RUN=signoff-2026-12-20` prints the results table of section 1 from that record.
+`.ci/run` installs NumPy and pytest where they are missing, runs `make check`, prints `signoff/pending` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. A whole sign-off run with its figures, failures included, is recorded in `runs/` by `make record`, and `make results RUN=NAME` prints the results table of section 1 from that record.
+
+Two sweeps run outside CI and record every figure, failures included, in `runs/`. They take about 50 and 30 CPU minutes.
+
+| target | what it runs |
+|--------|--------------|
+| `make mismatch` | peak_bt at tt over 30 fixed mismatch seeds, with hd3_dbc, zero_a_deg, zero_b_deg and pout_dbm of each sample |
+| `make crossed` | midbuf_loop, startup and peak_bt at ff with 1.08 V and 85 C, at ss with 1.32 V and -20 C, and with the resistors and capacitors at the corner opposite the transistors (`crossed/skyvane.toml`) |
 
 ## 3 Repository
 
@@ -91,8 +98,9 @@ The table below lists where each part lives.
 |------|----------|
 | `spice/` | one block a file (inbuf, decoder, predrv, stage, midbuf, vboost, bank, combiner) and the levels above them (branch, skyvane) |
 | `bench/` | ngspice testbenches, one per bench of `signoff/skyvane.toml` |
-| `skyvane/` | waveform measurements (`measure.py`) and the benches' figures (`post.py`) |
-| `tests/` | pytest tests of the measurement code; `tests/cases/` holds their inputs |
+| `skyvane/` | waveform measurements (`measure.py`), the benches' figures (`post.py`, `timing.py`) and the recorded sweeps (`crossed.py`, `mismatch.py`) |
+| `tests/` | pytest tests of the measurement code; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
+| `crossed/` | the unlocked configuration of the crossed corners |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `doc/` | design review, design failures, the generator of the results table |
 | `runs/` | recorded runs |
