@@ -219,9 +219,8 @@ The first cut was run whole on a clean clone and its waveforms were read at
 tt and ss_cold. Its findings (R4-1 to R4-9) and the six cases of a further
 review of revision 4 of the plan (DR11 to DR16), which used hand models and
 small decks of single devices, two last drivers with their switches and
-five-inverter chains, are listed below. Figures named "recorded" come from
-``runs/signoff-RUN.txt``, the others from single ``signoff sim`` runs on the
-schematic.
+five-inverter chains, are listed below. Unless a row names a recorded run,
+its figures come from single ``signoff sim`` runs on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -248,8 +247,8 @@ schematic.
        and 51 to 55 at ff_cold.
      - serious
      - Not fixed. The bench lastdrv shows that the end of a zero state lags
-       its start by 6.7 ps at tt, 39.1 ps at ss_hot, 43.4 ps at ss_cold and
-       -7.5 ps at ff_cold. About 14 ps of the change comes from the gates
+       its start by 1.3 ps at tt, 34.7 ps at ss_hot, 39.9 ps at ss_cold and
+       -10.2 ps at ff_cold. About 14 ps of the change comes from the gates
        (DR11) and the rest from the drains, where the start is carried by the
        load current and the end is driven against it. Three redesigns of the last
        drivers and a chain pair with a passive delay did not hold the width

@@ -188,23 +188,22 @@ unless a note names a recorded run.
 2.18 Zero states that widen at the slow corners
   The bench lastdrv runs both stages with their chains fed from sources, so
   the splitter takes no part, and prints the delay of each end of a zero
-  state from the chain outputs. With the stage of the first cut and the
-  retuned combiner the end lags the start by 6.7 ps at tt, 39.1 ps at
-  ss_hot, 43.4 ps at ss_cold and -7.5 ps at ff_cold, and the zero states
-  are 69, 96, 99 and 55 degrees wide (``make lastdrv``,
-  runs/lastdrv-2026-12-20.txt, schematic). Two causes add. At the gates,
-  the zero switch turns on from vbst (44 ps after t1 at tt, 52 ps at
-  ss_hot) and the up and down switches from vdd (29 and 37 ps at tt, 48 and
-  61 ps at ss_hot), so their offset moves by about 14 ps. At the drains,
-  the start of a zero state is carried by the load current once the
-  outgoing switches release, and its crossing moves only from 52 ps (tt) to
-  57 ps (ss_hot), while the end is driven through the up and down switches
-  against the load current, and its crossing lags those gates by 26 ps at
-  tt and 41 ps at ss_hot. Three redesigns of the last drivers (2.19 to
-  2.21) and a chain pair with a passive delay (2.22) were tried on a
-  scratch copy of that deck, and none holds the width, so the first-cut
-  stage is kept and the third-harmonic and law rows stay open at the slow
-  corners.
+  state from the chain outputs. With the stage of the first cut the end
+  lags the start by 1.3 ps at tt, 34.7 ps at ss_hot, 39.9 ps at ss_cold and
+  -10.2 ps at ff_cold, and the zero states are 64, 92, 96 and 53 degrees
+  wide (``make lastdrv``, runs/lastdrv-2026-12-20.txt, schematic). Two
+  causes add. At the gates, the zero switch turns on from vbst (45 ps after
+  t1 at tt, 52 ps at ss_hot) and the up and down switches from vdd (29 and
+  38 ps at tt, 48 and 61 ps at ss_hot), so their offset moves by about
+  14 ps. At the drains, the start of a zero state is carried by the load
+  current once the outgoing switches release, and its crossing moves only
+  from 56 ps (tt) to 61 ps (ss_hot), while the end is driven through the up
+  and down switches against the load current, and its crossing lags those
+  gates by 25 ps at tt and 41 ps at ss_hot. Three redesigns of the last
+  drivers (2.19 to 2.21) and a chain pair with a passive delay (2.22) were
+  tried on a scratch copy of that deck, and none holds the width, so the
+  first-cut stage is kept and the third-harmonic, output-power and law rows
+  stay open at the slow corners.
 
 2.19 Zero gate charged from vdd through a blocking NMOS
   The first redesign kept the NAND and NOR last gates and charged each zero
