@@ -78,7 +78,7 @@ The peak benches also print figures that no row judges. The table below gives th
 
 These figures miss the project's design aims for the corners: zero states of 60 +/- 2.5 degrees, no overlap at a handover (dead_min_ps of 0 or more), a zero-state common mode within 60 mV of vmid at tt and 100 mV at every corner, and a load of 120 to 150 ohm. In the 1.89 GHz range the load is 114 to 134 ohm within 10 degrees. The vboost aims (input under 2.3 times its output, a reservoir of 200 pF or less, a four-transfer burst under 30 mV at ff_cold) and the branch-skew aim of 1.2 degrees are not met either. A leaner pump and a lower drain load were built and not kept, and `doc/failures.rst` 1.6 and 4.17 give the reasons.
 
-Two sweeps run outside CI (section 2). `make crossed` (`runs/crossed-2026-12-20.txt`, schematic, run before the start-up bench took its relaxed tolerance) finds the mid-rail buffer stable at all four crossed cases (72 to 94 degrees of phase margin), but vbst off its target by 53 to 105 mV, and 1.548 V drain-source on a vbst-domain device at ss with 1.32 V and -20 C. The start-up figure fails at all four cases, and the third harmonic is -12.4 dBc at ss with bcs passives (1.08 V, 85 C). These cases stand in `signoff/pending` as rows of their own. `make mismatch` gives the spread of peak_bt at tt over 30 fixed seeds (`runs/mismatch-2026-12-20.txt`, schematic).
+The sweeps of section 2 run outside CI. `make crossed` (`runs/crossed-2026-12-20.txt`, schematic, run before the start-up bench took its relaxed tolerance) finds the mid-rail buffer stable at all four crossed cases (72 to 94 degrees of phase margin), but vbst off its target by 53 to 105 mV, and 1.548 V drain-source on a vbst-domain device at ss with 1.32 V and -20 C. The start-up figure fails at all four cases, and the third harmonic is -12.4 dBc at ss with bcs passives (1.08 V, 85 C). These cases stand in `signoff/pending` as rows of their own. `make mismatch` runs peak_bt at tt over 30 fixed seeds (`runs/mismatch-2026-12-20.txt`, schematic). The third harmonic has a mean of -28.7 dBc and a sigma of 2.9 dB, from -34.0 to -21.7 dBc, so two samples miss -25 dBc even at tt. The zero states have sigmas of 1.7 and 2.7 degrees in the two branches, and the output power a sigma of 0.07 dB.
 
 ## 2 Commands
 
@@ -98,12 +98,13 @@ make check
 
 `.ci/run` installs NumPy and pytest where they are missing, runs `make check`, prints `signoff/pending` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. A whole sign-off run with its figures, failures included, is recorded in `runs/` by `make record`, and `make results RUN=NAME` prints the results table of section 1 from that record.
 
-Two sweeps run outside CI and record every figure, failures included, in `runs/`. They take about 50 and 30 CPU minutes.
+Three sweeps run outside CI and record every figure, failures included, in `runs/`. The first two take about 50 and 30 CPU minutes, the third about one.
 
 | target | what it runs |
 |--------|--------------|
 | `make mismatch` | peak_bt at tt over 30 fixed mismatch seeds, with hd3_dbc, zero_a_deg, zero_b_deg and pout_dbm of each sample |
 | `make crossed` | midbuf_loop, startup and peak_bt at ff with 1.08 V and 85 C, at ss with 1.32 V and -20 C, and with the resistors and capacitors at the corner opposite the transistors (`crossed/skyvane.toml`) |
+| `make lastdrv` | the last-driver bench at the four corners, with the delay of each end of a zero state |
 
 ## 3 Repository
 
