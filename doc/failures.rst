@@ -273,6 +273,14 @@ unless a note names a recorded run.
   every corner. It is printed, not judged, and stays open with the width
   drift of 2.18.
 
+2.25 Third harmonic under mismatch at tt
+  Over 30 fixed mismatch seeds of peak_bt at tt the third harmonic has a
+  mean of -28.7 dBc and a sigma of 2.9 dB, and two samples reach -21.7 and
+  -22.3 dBc (``make mismatch``, runs/mismatch-2026-12-20.txt, schematic). The
+  zero states have sigmas of 1.7 and 2.7 degrees in the two branches,
+  because nothing but the matching of the drive paths sets their width. It
+  is listed in signoff/pending with the corner drift of 2.18.
+
 3 Measurements
 ==============
 
