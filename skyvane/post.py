@@ -15,6 +15,7 @@ from . import measure
 LOAD_OHM      = 50.0
 PERIODS       = 16        # whole periods at the end of a record
 SKEW_PERIODS  = 8
+LASTDRV_PERIODS = 8
 SENSE_V       = 0.4       # gate drive taken as a switch's threshold for dead time
 HALT_WINDOW_S = 20e-9
 VBST_ABOVE_MID = 0.78     # vbst regulation target above VDD/2, V
@@ -308,6 +309,32 @@ def halt(table):
     return {"idd_ma": -1e3 * measure.mean(t, current, 1 / HALT_WINDOW_S, 1)}
 
 
+# ---------------------------------------------------------------- last-driver timing
+def _delay_ps(t, reference, event, event_level, event_edge, freq, vdd):
+    delays = measure.edge_delays(t, reference, vdd / 2, "rise", event, event_level, event_edge, freq, LASTDRV_PERIODS)
+    return 1e12 * float(np.mean(delays))
+
+
+def lastdrv(table, freq, vdd):
+    """Zero-state width and the delays of its two ends from the chain outputs.
+
+    A zero state starts as t1 rises and ends as t2 rises, so the width at
+    the drains is 60 degrees plus the end delay less the start delay.
+    """
+    t = column(table, "time")
+    vdiff = column(table, "v(a1)") - column(table, "v(a2)")
+    t1, t2 = column(table, "v(t1a)"), column(table, "v(t2a)")
+    figures = {"zero_deg": measure.zero_state_deg(t, vdiff, freq, LASTDRV_PERIODS, vdd / 2)}
+    figures["start_ps"] = _delay_ps(t, t1, vdiff, -vdd / 2, "rise", freq, vdd)
+    figures["end_ps"] = _delay_ps(t, t2, vdiff, vdd / 2, "rise", freq, vdd)
+    figures["offset_ps"] = figures["end_ps"] - figures["start_ps"]
+    figures["za_on_ps"] = _delay_ps(t, t1, column(table, "v(xsta.g_za)"), SENSE_V, "rise", freq, vdd)
+    figures["up_on_ps"] = _delay_ps(t, t2, column(table, "v(xsta.g_up_a)"), vdd - SENSE_V, "fall", freq, vdd)
+    figures["dn_on_ps"] = _delay_ps(t, t2, column(table, "v(xsta.g_dn_b)"), SENSE_V, "rise", freq, vdd)
+    figures["hd3_dbc"] = measure.harmonic_dbc(t, vdiff, freq, LASTDRV_PERIODS, 3)
+    return figures
+
+
 # ---------------------------------------------------------------- command line
 def read(folder, name):
     return measure.read_table(Path(folder) / name)
@@ -324,12 +351,14 @@ def figures_of(bench, folder, freq, vdd, notes):
         return startup(read(folder, "startup.dat"), vdd)
     if bench == "halt":
         return halt(read(folder, "halt.dat"))
+    if bench == "lastdrv":
+        return lastdrv(read(folder, "lastdrv.dat"), freq, vdd)
     raise PostError(f"no bench named {bench}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m skyvane.post")
-    parser.add_argument("bench", choices=("peak", "func", "skew", "startup", "halt"))
+    parser.add_argument("bench", choices=("peak", "func", "skew", "startup", "halt", "lastdrv"))
     parser.add_argument("--freq", type=float, default=2.44e9, help="carrier in Hz")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"), help="supply in V (default $SIGNOFF_VDD)")

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from skyvane import measure, timing
+from skyvane import measure, post
 
 FREQ   = 2.44e9
 PERIOD = 1 / FREQ
@@ -50,7 +50,7 @@ def table(start=50e-12, end=60e-12, za=40e-12, up=30e-12, dn=35e-12, drop=None):
 
 
 def test_known_delays():
-    figures = timing.lastdrv(table(), FREQ, VDD)
+    figures = post.lastdrv(table(), FREQ, VDD)
     assert figures["start_ps"] == pytest.approx(50, abs=1.5)
     assert figures["end_ps"] == pytest.approx(60, abs=1.5)
     assert figures["offset_ps"] == pytest.approx(10, abs=2)
@@ -61,8 +61,8 @@ def test_known_delays():
 
 
 def test_offset_sign_follows_the_ends():
-    early = timing.lastdrv(table(start=70e-12, end=40e-12), FREQ, VDD)
-    late = timing.lastdrv(table(start=40e-12, end=70e-12), FREQ, VDD)
+    early = post.lastdrv(table(start=70e-12, end=40e-12), FREQ, VDD)
+    late = post.lastdrv(table(start=40e-12, end=70e-12), FREQ, VDD)
     assert early["offset_ps"] == pytest.approx(-30, abs=2)
     assert late["offset_ps"] == pytest.approx(30, abs=2)
     assert early["zero_deg"] < 60 < late["zero_deg"]
@@ -70,13 +70,13 @@ def test_offset_sign_follows_the_ends():
 
 def test_missing_vector_fails():
     with pytest.raises(measure.MeasureError):
-        timing.lastdrv(table(drop="v(xsta.g_za)"), FREQ, VDD)
+        post.lastdrv(table(drop="v(xsta.g_za)"), FREQ, VDD)
 
 
 def test_garbled_record_fails(tmp_path):
     (tmp_path / "lastdrv.dat").write_text("time v(a1)\n0 0.1\n1e-12 abc\n")
-    assert timing.main(["--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert post.main(["lastdrv", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1
 
 
 def test_missing_record_fails(tmp_path):
-    assert timing.main(["--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+    assert post.main(["lastdrv", "--dir", str(tmp_path), "--vdd", "1.2"]) == 1

@@ -114,7 +114,7 @@ The table below lists where each part lives.
 |------|----------|
 | `spice/` | one block a file (inbuf, decoder, predrv, stage, midbuf, vboost, bank, combiner) and the levels above them (branch, skyvane) |
 | `bench/` | ngspice testbenches, one per bench of `signoff/skyvane.toml` |
-| `skyvane/` | waveform measurements (`measure.py`), the benches' figures (`post.py`, `timing.py`) and the recorded sweeps (`crossed.py`, `mismatch.py`) |
+| `skyvane/` | waveform measurements (`measure.py`), the benches' figures (`post.py`) and the recorded sweeps (`crossed.py`, `mismatch.py`) |
 | `tests/` | pytest tests of the measurement code; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |
 | `crossed/` | the unlocked configuration of the crossed corners |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
