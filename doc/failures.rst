@@ -281,6 +281,65 @@ unless a note names a recorded run.
   because nothing but the matching of the drive paths sets their width. It
   is listed in signoff/pending with the corner drift of 2.18.
 
+2.26 Branch skew at the slow corners
+  The skew bench had run its 30 samples at tt alone (1.46 degrees). Run at
+  every corner, the first cut gave 2.32 degrees at ss_cold over 29 samples,
+  the 30th failing its operating point (signoff sim, schematic). On a
+  scratch copy of the skew deck at ss_cold, each device of one branch was
+  moved in turn by one sigma of its length (2 nm) or of its threshold. The
+  length of the PMOS devices carried about three quarters of the variance.
+  The kit draws one 2 nm length error a device whatever its width, and a
+  minimum-length PMOS changes its current by about 2% for it, so each
+  PMOS-driven edge moves by about 2% of its own delay and no width reduces
+  that. The ph2 input buffer led (0.76 and 0.71 degrees for its two PMOS),
+  then the splitter and the chains. A 1 ps delay at the ph2 pin of one
+  branch moved the skew by 1.04 degrees and one at the ph1 pin by -0.47,
+  where the pulse geometry alone gives 0.44 for each. With 54 to 58 ps
+  chain edges (20 to 80%) at the stage inputs at ss_cold, the load current
+  sets part of each zero-state start, so a branch whose zero states are
+  narrower also shows a phase error.
+
+  Five changes were tried on the 30 fixed seeds (scratch decks unless
+  named, schematic):
+
+  - Front end (input buffers, splitter, first chain inverter) at 0.2 um
+    with the PMOS 1.55 times wider: 3.63 degrees at ss_cold. The slower
+    edges cost more than the smaller length error saved.
+  - Input buffers taken out of the branch, the pins driving the splitter:
+    2.53 degrees at ss_cold.
+  - Zero-gate pull-ups three times wider: the pin figures fell to 0.49 and
+    0.15 degrees per ps, but the sigma stayed at 2.47 degrees at ss_cold,
+    and at tt the zero states grew to 77 degrees with -15.8 dBc and 45 ps
+    of overlap.
+  - Chains twice as wide: 1.70 degrees at ss_cold over 27 samples (pin
+    figures 0.76 and -0.04 degrees per ps), with 62 degrees and -34.5 dBc
+    at tt and 67.0 mA.
+  - Chains twice as wide, no input buffer in the branch, and a splitter
+    twice as wide whose complement NAND is four times and its second
+    inverter three times the first cut, to hold the tt zero state at
+    61 degrees: 1.18, 1.75, 1.91 and 0.74 degrees at tt, ss_hot, ss_cold
+    and ff_cold (signoff sim with ``rshunt=1e12``, see below), and +5.03 dBm
+    and -17.7 dBc at ss_hot in the 2.44 GHz range.
+
+  None is kept. Every variant with sharper complement edges lifts the
+  drain-source voltage of the zero-gate pull-ups over the 1.5 V of
+  vbst_ds_bt at ff_cold: 1.513 V for the last one, 1.508 V with the input
+  buffers kept and 1.501 V with the chain pull-down of the first cut,
+  against 1.493 V. The worst moment is the first minus state after en
+  rises, when c1 and c2 fall together and their edges pull g_za to
+  -73 mV (-53 mV in the first cut) under a vbst still at its idle level.
+  A chain three times as wide gave no gain in the summed sensitivities
+  (1.31 against 1.32 degrees). What is left is the 2% per PMOS-driven edge
+  along the ph2 path and the load current's share of each zero-state start,
+  which is the width drift of 2.18, together with the zero-gate stress.
+
+  One of the 30 samples at ss_cold (seed 21) fails its transient operating
+  point, so the row is not measured there. The failures come with the
+  mismatch outside the branches, because 30 samples with mismatch in the
+  branches alone all converged. ``rshunt=1e12`` lets them converge, but on
+  the chains-twice variant it moved the supply current at tt from 67.0 to
+  78.8 mA, so it changes the state the circuit starts in and is not used.
+
 3 Measurements
 ==============
 
