@@ -321,11 +321,11 @@ unless a note names a recorded run.
     and ff_cold (signoff sim with ``rshunt=1e12``, see below), and +5.03 dBm
     and -17.7 dBc at ss_hot in the 2.44 GHz range.
 
-  None is kept. Every variant with sharper complement edges lifts the
-  drain-source voltage of the zero-gate pull-ups over the 1.5 V of
-  vbst_ds_bt at ff_cold: 1.513 V for the last one, 1.508 V with the input
-  buffers kept and 1.501 V with the chain pull-down of the first cut,
-  against 1.493 V. The worst moment is the first minus state after en
+  None reaches 1.5 degrees at ss_cold, and none is kept. Every variant
+  with sharper complement edges also lifts the drain-source voltage of the
+  zero-gate pull-ups over the 1.5 V of vbst_ds_bt at ff_cold: 1.513 V for
+  the last one, 1.508 V with the input buffers kept and 1.501 V with the
+  chain pull-down of the first cut, against 1.493 V. The worst moment is the first minus state after en
   rises, when c1 and c2 fall together and their edges pull g_za to
   -73 mV (-53 mV in the first cut) under a vbst still at its idle level.
   A chain three times as wide gave no gain in the summed sensitivities
