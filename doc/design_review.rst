@@ -297,11 +297,11 @@ its figures come from single ``signoff sim`` runs on the schematic.
        (``doc/failures.rst`` 4.17).
      - bench vboost_load; rows vbst_idle and vbst_load
    * - R4-8
-     - Branch skew sigma is 2.32 degrees at ss_cold against 1.5 over 30
+     - Branch skew sigma is 2.32 degrees at ss_cold against 1.5 over 29
        samples (1.46 at tt).
      - serious
-     - Not fixed. Sharper chains reached 1.91 degrees but lifted vbst_ds_bt
-       over 1.5 V (``doc/failures.rst`` 2.26).
+     - Not fixed. A faster drive path reached 1.91 degrees but lifted
+       vbst_ds_bt over 1.5 V (``doc/failures.rst`` 2.26).
      - row skew_sigma at every corner
    * - R4-9
      - hd3_dect is -25.3 dBc at tt and -25.0 dBc at 1.881 GHz.
