@@ -325,9 +325,10 @@ unless a note names a recorded run.
   with sharper complement edges also lifts the drain-source voltage of the
   zero-gate pull-ups over the 1.5 V of vbst_ds_bt at ff_cold: 1.513 V for
   the last one, 1.508 V with the input buffers kept and 1.501 V with the
-  chain pull-down of the first cut, against 1.493 V. The worst moment is the first minus state after en
-  rises, when c1 and c2 fall together and their edges pull g_za to
-  -73 mV (-53 mV in the first cut) under a vbst still at its idle level.
+  chain pull-down of the first cut, against 1.493 V. The worst moment is
+  the first minus state after en rises, when c1 and c2 fall together and
+  their edges pull g_za to -73 mV (-53 mV in the first cut) under a vbst
+  still at its idle level.
   A chain three times as wide gave no gain in the summed sensitivities
   (1.31 against 1.32 degrees). What is left is the 2% per PMOS-driven edge
   along the ph2 path and the load current's share of each zero-state start,
